@@ -1,0 +1,1 @@
+"""rufsar: scripts, measurements and bench runners of the SAR ADC."""
