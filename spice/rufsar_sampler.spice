@@ -31,7 +31,9 @@ xrn top_n reset vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * below ground, and the weak xin lifts it slowly so the top plate keeps up with the gate.
 
 * Positive side
-xcb_p cap_top_p cap_bot_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, gate boost near 0.9 vdd
+* The boost is held near 0.8 vdd. xoff only conducts once track is a threshold below vdd, so
+* a gate above 2 vdd - Vt at the top of the input range overstresses it at ss_cold.
+xcb_p cap_top_p cap_bot_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 55 fF against about 15 fF on the gate node
 xcg_p cap_bot_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, anchors the floating boost-cap pair against gate coupling
 xchg_p cap_top_p gate_p vdd cap_top_p sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ catches the cap top at vdd as the gate falls, well on the boosted node
 xdis_p cap_bot_p hold_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cap bottom until the boost PMOS has connected
@@ -42,10 +44,10 @@ xkick_p pass_gate_p kick cap_bot_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 xpu_p pass_gate_p kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost PMOS off while holding
 xpc_p pass_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, damps the kick edge on the boost PMOS gate
 xoff_p gate_p vdd track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ discharges the gate into track, its own gate on vdd keeps Vds under vdd
-xsw_p vip gate_p top_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 160 to 210 ohm over the input range at ss_cold, small junction on the top plate
+xsw_p vip gate_p top_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 110 to 190 ohm over the input range at ss_cold, small junction on the top plate
 
 * Negative side
-xcb_n cap_top_n cap_bot_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xcb_p
+xcb_n cap_top_n cap_bot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xcb_p
 xcg_n cap_bot_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xcg_p
 xchg_n cap_top_n gate_n vdd cap_top_n sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xchg_p
 xdis_n cap_bot_n hold_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xdis_p
@@ -56,6 +58,6 @@ xkick_n pass_gate_n kick cap_bot_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 xpu_n pass_gate_n kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpu_p
 xpc_n pass_gate_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xpc_p
 xoff_n gate_n vdd track vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xoff_p
-xsw_n vin gate_n top_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xsw_p
+xsw_n vin gate_n top_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsw_p
 
 .ends rufsar_sampler
