@@ -3,6 +3,59 @@ Design notes
 
 Each failure met while building rufsar, with its cause and its fix.
 
+Sampler
+-------
+
+A delay inverter glitched below ground.
+   A long-channel inverter used as the delay for the boost-cap discharge let the fast
+   track edge couple into its small load and drove ``hold_late`` 0.5 V below ground. It
+   is now a minimum inverter loaded with a 55 fF MIM capacitor.
+
+The switch saw 1.86 V of Vgs at the start of tracking.
+   The gate boosted within 0.3 ns while the top plate still held the previous sample. A
+   weak input device (``xin``, W = 0.42 um, L = 0.5 um) now lifts the cap bottom over
+   about 1 ns, so the top plate keeps up with the gate.
+
+The input dipped by 10 to 20 mV at the sampling instant.
+   The boost capacitor drew its charge through the 100 ohm source while the gate was
+   discharging. The weak ``xin`` limits that current, and a separate ``kick`` inverter
+   opens the boost PMOS before the gate discharges. SFDR rose from 75 to 78 dB to
+   about 81 dB.
+
+The boost-cap pair was dragged to -0.3 V.
+   With a weak ``xin`` the pair floats, and charge sharing at turn-on pulled it down. The
+   cap bottom is now held until the boost PMOS has connected, and a 100 fF MIM from the
+   cap bottom to ground anchors the pair.
+
+The cap top rose 1.92 V above the gate at turn-off.
+   The gate fell faster than the cap top. ``kick`` now falls before ``track``, and the
+   devices that catch the cap top (``xchg``, W = 4 um) and discharge the gate (``xoff``,
+   W = 5 um) were widened.
+
+``xoff`` saw 1.87 V at ss_cold.
+   Its gate sits on vdd, so it conducts only once ``track`` is a threshold below vdd,
+   and with a boost of 0.9 vdd the gate at the top of the input range is then more than
+   vdd above ``track``. The boost was cut to about 0.8 vdd (55 fF boost capacitor) and
+   the main switch widened to W = 8 um to keep Ron between 110 and 190 ohm at ss_cold.
+
+The bench first read C_top as 120 fF at ss_cold.
+   It took C_T from the wrong kit parameters and left the floating top plates without an
+   operating point for its AC probe. C_T now comes from the MIM model's own parameters,
+   and the top plates are biased through 1 Gohm for the operating point only.
+
+The sampler bench took 6 minutes 50 seconds.
+   The drivers' 900 transistors loading the array make each time point about 20 times
+   slower. KLU, reltol = 2e-4, a 50 ns step limit while holding and a one-period start-up
+   bring a run under 5 minutes. At reltol = 3e-4 the device-voltage peaks read several
+   percent high, so we kept 2e-4.
+
+The sampler's devices see a few tens of mV above vdd.
+   Every CMOS inverter driven by a fast edge overshoots its rail for under a nanosecond
+   (the first inverter by 8 mV, ``kick`` by 33 mV at tt and 51 mV at ss_cold), so the
+   literal peak of Vgs, Vgd or Vds over the run is 1.2 to 3 % above vdd at every corner.
+   The bootstrapped switch itself stays near 0.8 vdd. The row sampler_device_voltage
+   stays unmet and is on the pending list.
+
 Comparator
 ----------
 

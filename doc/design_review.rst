@@ -101,9 +101,10 @@ specification was eased for any of them.
      - The controller precharges the top plates to Vcm and switches the residue
        again for every repeat, so the leakage acts over one five-decision window, as
        at K = 1.
-     - Every adc run goes through the repeat path at K = 1. A K = 16 sub-measurement
-       pair on transistors at ff_hot with the input reversed between p and n is
-       pending.
+     - Row residue_k16: bench adc_residue runs the offset conversions and bit 9's
+       p and n sub-measurements at K = 16 on transistors at ff_hot, with the inputs at
+       the rails and reversed between p and n, and holds E_9 within 0.5 LSB of the
+       netlist's reference.
    * - 11
      - No row checked the dead-band rule of case 3, and a dead band passes
        error_codes and the six DC inputs.

@@ -29,6 +29,11 @@ CALIBRATION_EDGES = 15 + 12 * 10 + 16
 CONVERSION_EDGES = 16
 SHORTED, DC_POINTS = 1, 6
 
+# Residue check at K = 16: the offset conversions, then bit 9's p and n sub-measurements
+RESIDUE_AVERAGING = 2
+RESIDUE_OFFSET_EDGES = 16 * 15
+RESIDUE_SUB_EDGES = 16 * 10
+
 
 class BenchError(RuntimeError):
     pass
@@ -76,7 +81,14 @@ def top_level(skew):
     return replaced + (ROOT / "benches/rufsar_cdac_skew.spice").read_text()
 
 
-def deck(header, netlist, probes, differential, vcm, stop):
+def residue_pwl(vref, sign):
+    """PWL of one input for the residue check: at the rails, reversed between the p and n sub-measurements."""
+    change = edge(RESIDUE_OFFSET_EDGES + RESIDUE_SUB_EDGES) - CLOCK / 2
+    low, high = (0.0, vref) if sign > 0 else (vref, 0.0)
+    return f"0 {low:.6f} {change:.4e} {low:.6f} {change + 10e-9:.4e} {high:.6f}"
+
+
+def deck(header, netlist, probes, vip_pwl, vin_pwl, cal_avg, stop):
     controls = CONTROLS.split()
     digital = " ".join(f"d_{name}" for name in controls)
     return f"""* rufsar whole-ADC bench
@@ -94,22 +106,23 @@ rcm vcm_pin vcm 10
 ccm vcm 0 10n
 
 * Inputs, 100 ohm a side
-vip_source vip_pin 0 pwl({input_pwl(differential, vcm, 1)})
+vip_source vip_pin 0 pwl({vip_pwl})
 rip vip_pin vip 100
-vin_source vin_pin 0 pwl({input_pwl(differential, vcm, -1)})
+vin_source vin_pin 0 pwl({vin_pwl})
 rin vin_pin vin 100
 
 * Clock and reset
 vclk clk 0 pulse(0 {{vdd}} 31.25n 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})
 vcorr corr_en 0 {{vdd}}
-vavg cal_avg 0 0
+vavg1 cal_avg1 0 {{vdd*{cal_avg >> 1}}}
+vavg0 cal_avg0 0 {{vdd*{cal_avg & 1}}}
 
 * Controller in Icarus
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
 .model to_level dac_bridge(out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p)
 .model controller d_cosim simulation="ivlng" sim_args=["./controller.vvp"] delay=300p
-a_in [clk rst_n dec corr_en cal_avg cal_avg] [d_clk d_rst_n d_dec d_corr_en d_avg1 d_avg0] to_logic
+a_in [clk rst_n dec corr_en cal_avg1 cal_avg0] [d_clk d_rst_n d_dec d_corr_en d_avg1 d_avg0] to_logic
 a_ctrl [d_clk d_rst_n d_dec d_corr_en d_avg1 d_avg0] [{digital} d_valid d_cal_done] controller
 a_out [{digital}] [{" ".join(controls)}] to_level
 
@@ -153,6 +166,14 @@ def read_supply(path):
     return data[:, 0], -(data[:, 1] + data[:, 3] + data[:, 5])
 
 
+def read_error_code(log, bit):
+    """Error code of one bit in LSB, printed by the controller shell as soon as it is stored."""
+    found = re.findall(rf"(?m)^rufsar_error bit {bit} time_ns \S+ code_32 (-?\d+)\s*$", log)
+    if len(found) != 1:
+        raise BenchError(f"expected one error code of bit {bit}, found {len(found)}")
+    return int(found[0]) / 32
+
+
 def figures(log, folder, caps, differential, window, full_scale):
     errors, offset, conversions = read_results(log)
     expected = len(differential)
@@ -190,6 +211,8 @@ def figures(log, folder, caps, differential, window, full_scale):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--skew", action="store_true", help="use the test copy of the array with C9 short by two units a side")
+    parser.add_argument("--residue", action="store_true",
+                        help="only bit 9's sub-measurements at K = 16, with the inputs at the rails and reversed between p and n")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -212,16 +235,27 @@ def main(argv=None):
     full_scale = vref * array / (array + TOP_CAPACITANCE)
     differential = inputs(vcm, full_scale)
     window = (edge(conversion_start(SHORTED)), edge(conversion_start(SHORTED + DC_POINTS)))
-    stop = edge(conversion_start(len(differential)) + 2)
     caps = capacitance.capacitors(top_text + netlist_text, "xadc rufsar_adc")
-    (folder / "adc.sp").write_text(deck(header, netlist, capacitance.probes(caps), differential, vcm, stop))
+    if args.residue:
+        text = deck(header, netlist, capacitance.probes(caps), residue_pwl(vref, 1), residue_pwl(vref, -1),
+                    RESIDUE_AVERAGING, edge(RESIDUE_OFFSET_EDGES + 2 * RESIDUE_SUB_EDGES + 2))
+    else:
+        text = deck(header, netlist, capacitance.probes(caps), input_pwl(differential, vcm, 1), input_pwl(differential, vcm, -1),
+                    0, edge(conversion_start(len(differential)) + 2))
+    (folder / "adc.sp").write_text(text)
 
     run = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "adc.log").write_text(log)
     if run.returncode != 0 or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", log):
         raise BenchError(f"ngspice failed (exit {run.returncode}); see {folder / 'adc.log'}")
-    for name, value in figures(log, folder, caps, differential, window, full_scale).items():
+    if args.residue:
+        code = read_error_code(log, 9)
+        reference = capacitance.error_codes(capacitance.coupling_matrix(caps, capacitance.evaluated_values(log)))[9]
+        values = {"e9_error_lsb": abs(code - reference), "e9_code_lsb": code, "e9_reference_lsb": reference}
+    else:
+        values = figures(log, folder, caps, differential, window, full_scale)
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
 

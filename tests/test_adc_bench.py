@@ -70,3 +70,27 @@ def test_skewed_top_level_swaps_exactly_the_array():
     assert ".subckt rufsar_cdac_skew" in text
     assert "+ vss rufsar_cdac\n" not in text
     assert adc_bench.top_level(skew=False).count("rufsar_cdac") == 1
+
+
+def test_residue_inputs_sit_at_the_rails_and_reverse_between_p_and_n():
+    plus = [float(word) for word in adc_bench.residue_pwl(1.2, 1).split()]
+    minus = [float(word) for word in adc_bench.residue_pwl(1.2, -1).split()]
+    assert plus[1] == 0.0 and plus[-1] == 1.2
+    assert minus[1] == 1.2 and minus[-1] == 0.0
+    # The change falls in the first n precharge, after the last p decision
+    change = plus[2]
+    last_p = adc_bench.edge(adc_bench.RESIDUE_OFFSET_EDGES + adc_bench.RESIDUE_SUB_EDGES - 1)
+    first_n_release = adc_bench.edge(adc_bench.RESIDUE_OFFSET_EDGES + adc_bench.RESIDUE_SUB_EDGES + 3)
+    assert last_p < change < first_n_release
+
+
+def test_error_code_is_read_once_and_in_lsb():
+    log = "rufsar_error bit 9 time_ns 35031.960 code_32 -12\nrufsar_error bit 8 time_ns 45031.960 code_32 7\n"
+    assert adc_bench.read_error_code(log, 9) == pytest.approx(-12 / 32)
+    assert adc_bench.read_error_code(log, 8) == pytest.approx(7 / 32)
+
+
+@pytest.mark.parametrize("log", ["", "rufsar_error bit 9 time_ns 1 code_32 3\n" * 2, "rufsar_error bit 9 time_ns 1 code_32 x\n"])
+def test_a_missing_or_repeated_error_code_fails(log):
+    with pytest.raises(adc_bench.BenchError):
+        adc_bench.read_error_code(log, 9)
