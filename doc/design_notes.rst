@@ -118,7 +118,12 @@ The controller's registers stayed unknown under an asynchronous reset.
    asynchronous reset is never applied. The controller resets synchronously, with
    the clock running during reset.
 
-A whole-ADC run took twice as long as needed.
-   ngspice drops trtol to 1 wherever XSPICE devices are present. The controller's
-   events all fall on clock edges, so the bench sets xtrtol = 7, which halves the
-   time points of a run.
+The comparator seemed to remember its last decision.
+   In the whole-ADC run with the kit's mismatch, decisions at the same settled input went
+   either way, as if the trip point moved by about 1.5 mV with the earlier decisions, and
+   the error codes came out up to 2 LSB wrong. The comparator_memory testbench shows under
+   0.01 mV of memory at a 25 ps step, but 0.5 to 3.6 mV with the settings the adc bench
+   had then: xtrtol = 7, which we had set to halve the run time because ngspice drops
+   trtol to 1 wherever XSPICE devices are present, with a 5 ns step limit. The bench now
+   runs at trtol = 1 (0.02 to 0.09 mV of memory in the same testbench), which doubles its
+   run time.

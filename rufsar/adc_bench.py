@@ -128,10 +128,6 @@ a_out [{digital}] [{" ".join(controls)}] to_level
 
 xadc vdd 0 vref vcm vip vin {CONTROLS} dec decb rufsar_adc
 
-* ngspice drops trtol to 1 where XSPICE devices are present, which doubles the run time.
-* The controller's events all sit on clock edges, so the analog step control is kept.
-.option xtrtol=7
-
 .control
 save i(vdd_source) i(vref_source) i(vcm_source)
 tran 1n {stop:.4e} 0 5n
