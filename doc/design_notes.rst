@@ -118,12 +118,40 @@ The controller's registers stayed unknown under an asynchronous reset.
    asynchronous reset is never applied. The controller resets synchronously, with
    the clock running during reset.
 
-The comparator seemed to remember its last decision.
-   In the whole-ADC run with the kit's mismatch, decisions at the same settled input went
-   either way, as if the trip point moved by about 1.5 mV with the earlier decisions, and
-   the error codes came out up to 2 LSB wrong. The comparator_memory testbench shows under
-   0.01 mV of memory at a 25 ps step, but 0.5 to 3.6 mV with the settings the adc bench
-   had then: xtrtol = 7, which we had set to halve the run time because ngspice drops
-   trtol to 1 wherever XSPICE devices are present, with a 5 ns step limit. The bench now
-   runs at trtol = 1 (0.02 to 0.09 mV of memory in the same testbench), which doubles its
-   run time.
+The comparator seemed to remember its last decision, and ss_cold read 6 LSB of INL.
+   In the whole-ADC runs with the kit's mismatch, decisions at the same settled input
+   went either way, as if the trip point moved by about 1.5 mV with the earlier
+   decisions, so the error codes came out up to 2 LSB wrong. At ss_cold the nominal
+   circuit's uncorrected codes were 6 LSB off a straight line. Both came from the adc
+   bench, not from the circuit. We had set xtrtol = 7 to halve the run time, because
+   ngspice drops trtol to 1 wherever XSPICE devices are present. With it ngspice stepped
+   about 2 ns through the latch's regeneration, which at ss_cold comes 5 to 6 ns after
+   the strobe, and trapezoidal ringing held both latch outputs near 0.75 V, so every
+   decision under about 12 mV came out at random. The comparator_memory testbench shows
+   under 0.01 mV of memory at a 25 ps step, but 0.5 to 3.6 mV with those settings. The
+   bench now runs at trtol = 1, which doubles its run time. A rerun of the ss_cold deck
+   then put the uncorrected codes 0.94 LSB off the line.
+
+Open items
+----------
+
+Corrected codes miss the six-point line by 1.9 LSB at ff_hot in one mismatch sample.
+   The transistor benches calibrate at K = 1, because a noiseless transient would only
+   repeat the same decisions. Each sub-measurement then carries up to 0.25 LSB of
+   quantization, the top-down recursion passes half of each error to the bits below, and
+   the error codes come out within 0.4 LSB of the netlist's (error_codes is met). The
+   correction adds those errors with opposite signs to codes on either side of an MSB
+   transition, so the corrected codes (1.9 LSB) can sit further from the line than the
+   uncorrected ones (0.94 LSB). In silicon the comparator's noise dithers the repeats at
+   K = 16. The row dc_linearity stays on the pending list with this figure.
+
+The DAC gain falls with the input amplitude.
+   g is 0.9647 near midscale and 0.9596 at +-0.97 V differential at ss_cold, worth up to
+   0.8 LSB of bow. The comparator's input capacitance in reset moves from 33 fF at
+   0.15 V to 43 fF at 1.05 V, and each sampler switch's from 8.3 fF to 6.6 fF. The
+   model will take this charge from a block run at each corner.
+
+The comparator's latch feet overshoot.
+   At each strobe rise the latch foot nodes swing to 2.5 to 2.85 V for about 1 ns, which
+   puts about 2.1 V across the drain and gate of the integrating-node devices (xdrp,
+   xdrn). A reset of the feet to vdd did not stop it. It does not move the decisions.
