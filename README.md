@@ -24,11 +24,13 @@ calibration DAC" (Sections 2 and 3), applied to M = 6 and L = 3.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/rufsar.toml`, made by
-`.ci/run` in a clean clone of this commit on 2026-12-19 (verdict SIGNOFF OPEN, wall time
-WALLTIME). All four analog blocks are simulated from their SPICE netlists with the estimated
-wire loads of the top level (schematic); nothing is from an extracted layout or from the
-model yet. Mismatch rows use the kit's fixed-seed samples. Rows marked pending are in
-`signoff/pending` with their reasons.
+`.ci/run` in a clean clone started on 2026-12-19, on this commit's circuits, benches and
+controller. Its verdict was SIGNOFF OPEN, and the whole of `.ci/run` took 47 minutes
+28 seconds on 8 cores, over the 30 minutes that CI aims at. All four analog blocks are
+simulated from their SPICE netlists with the estimated wire loads of the top level
+(schematic); nothing is from an extracted layout or from the model yet. Mismatch rows use
+the kit's fixed-seed samples. Rows marked pending are in `signoff/pending` with their
+reasons.
 
 | Row | Limit | Result | Where (worst) | From | Status |
 |---|---|---|---|---|---|
@@ -44,27 +46,27 @@ model yet. Mismatch rows use the kit's fixed-seed samples. Rows marked pending a
 | input-referred noise at 85 C, stretch | max 0.4 mV rms | 0.141 mV rms (0.136 to 0.141) | ss_cold temp=85 | schematic | met (stretch) |
 | full-scale tone near Nyquist, 128 coherent samples | min 66 dB | 79.8 dB (79.8 to 80.8) | ff_hot | schematic | met |
 | calibrated SNDR, -1 dBFS near Nyquist, worst of 20 mismatch seeds at the kit's MIM matching (model) | min 56 dB | no figure |  | not built | pending, part not built |
-| calibrated SNDR with a 3% unit-capacitor sigma, worst of 20 seeds (model) | min 56 dB | no figure |  | not built | pending, part not built (stretch) |
+| calibrated SNDR with a 3% unit-capacitor sigma, worst of 20 seeds (model) | min 56 dB | no figure |  | not built | not built (stretch, gates nothing) |
 | model against transistors on the corrected codes of the same inputs | max 1 LSB | no figure |  | not built | pending, part not built |
 | self-checking controller bench around the model | max 0 | no figure |  | not built | pending, part not built |
 | outputs that are unknown after reset in Icarus | max 0 | no figure |  | not built | pending, part not built |
 | routing violations after the stock sky130hd flow | max 0 | no figure |  | not built | pending, part not built |
 | worst setup slack at the slow and fast corners with a 5% derate | min 0 ns | no figure |  | not built | pending, part not built |
 | worst hold slack at the slow and fast corners with a 5% derate | min 0 ns | no figure |  | not built | pending, part not built |
-| logic power at 1 MS/s from the flow (reported) | reported | no figure |  | not built | pending, part not built (stretch) |
+| logic power at 1 MS/s from the flow (reported) | reported | no figure |  | not built | not built (stretch, gates nothing) |
 | error codes of the skewed test array against its capacitances | max 0.5 LSB | 0.219 LSB | tt | schematic | met |
 | corrected codes of six DC inputs on the skewed test array | max 1.5 LSB | 0.819 LSB | tt | schematic | met |
 | uncorrected codes of six DC inputs on the skewed test array (reported) | reported | 0.952 LSB | tt | schematic | measured (stretch) |
 | bit 9's error code at K = 16 against the netlist's capacitances, inputs at the rails and reversed between p and n | max 0.5 LSB | 0.125 LSB | ff_hot | schematic | met |
-| largest excess of an MSB's differential step over all lower steps plus C0's half step and the last half LSB, from the netlist's capacitances | max 0.25 LSB | 8.24e-13 LSB (9.95e-14 to 8.24e-13) | tt | schematic | met |
+| largest excess of an MSB's differential step over all lower steps plus C0's half step and the last half LSB, from the netlist's capacitances | max 0.25 LSB | 0 LSB (under 1e-12 in every nominal run) | tt | schematic | met |
 | bit 9's 256-LSB step settled to 0.1 LSB at the comparator inputs | max 25 ns | 10.8 ns (1.57 to 10.8) | ss_cold | schematic | met |
 | strobe to a held decision at 0.6 mV differential input | max 10 ns | 5.61 ns (1.62 to 5.61) | ss_cold | schematic | met |
 | shift of the trip point between a forced high and a forced low earlier decision | max 0.2 mV | 0.00975 mV (0.0025 to 0.00975) | tt sample 5 | schematic | met |
 | largest Vgs, Vgd or Vds of any sampler device over the run, as a share of vdd | max 1 | 1.03 (1.01 to 1.03) | ss_cold | schematic | missed, pending |
 
-In the same run one whole-ADC run at ss_cold took 9 minutes 5 seconds and one sampler
-run at ss_cold 4 minutes 55 seconds of wall time, each on one core beside the other runs
-of the sign-off. The K = 16 residue run at ff_hot took 18 minutes 40 seconds.
+In the same run one whole-ADC run at ss_cold took 10 minutes 43 seconds and one sampler
+run at ss_cold 6 minutes 12 seconds of wall time, each on one core beside the other runs of
+the sign-off. The K = 16 residue run at ff_hot took 19 minutes 32 seconds.
 
 ## Benches
 
