@@ -34,7 +34,8 @@ specification was eased for any of them.
      - A skewed test copy of the array with two units of C9 a side on Vcm
        (E_9 = -1 LSB, residues of -2 LSB a side), run at tt.
      - adc_skew with the rows skew_error_codes and skew_linearity, and the uncorrected
-       linearity printed beside them. The planted calibration fault is pending.
+       linearity printed beside them. A planted fault that adds, instead of subtracting,
+       half the higher codes in the recursion must fail skew_error_codes.
    * - 3
      - An MSB larger than the sum of the lower steps leaves a dead band that no
        correction can undo. Coupling from a top plate to the bit-9 bus is enough.

@@ -44,13 +44,15 @@ module rufsar_ctrl_cosim (
              ctrl.error_code[9], ctrl.error_code[8], ctrl.error_code[7], ctrl.error_code[6],
              ctrl.error_code[5], ctrl.error_code[4], ctrl.offset);
 
-  // Each error code, one clock after it is stored
+  // Each error code, one clock after it is stored. A reset brings bit_index back to 0,
+  // which stores no code.
   logic [2:0] reported = '0;
   always @(posedge in_bus[5])
     if (ctrl.bit_index != reported) begin
       reported <= ctrl.bit_index;
-      $display("rufsar_error bit %0d time_ns %0.3f code_32 %0d", 10 - ctrl.bit_index, $realtime,
-               ctrl.error_code[10-ctrl.bit_index]);
+      if (ctrl.bit_index != 0)
+        $display("rufsar_error bit %0d time_ns %0.3f code_32 %0d", 10 - ctrl.bit_index, $realtime,
+                 ctrl.error_code[10-ctrl.bit_index]);
     end
 
   always @(posedge valid)
