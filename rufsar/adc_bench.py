@@ -50,6 +50,11 @@ def conversion_start(number):
     return CALIBRATION_EDGES - 1 + CONVERSION_EDGES * number
 
 
+def supply_window():
+    """The six DC conversions after the shorted one, over which the current is averaged."""
+    return edge(conversion_start(SHORTED)), edge(conversion_start(SHORTED + DC_POINTS))
+
+
 def bus(name):
     return " ".join(f"{name}{bit}" for bit in range(9, -1, -1))
 
@@ -88,7 +93,7 @@ def residue_pwl(vref, sign):
     return f"0 {low:.6f} {change:.4e} {low:.6f} {change + 10e-9:.4e} {high:.6f}"
 
 
-def deck(header, netlist, probes, vip_pwl, vin_pwl, cal_avg, stop):
+def deck(header, netlist, probes, vip_pwl, vin_pwl, cal_avg, stop, corr_en=True, max_step="5n"):
     controls = CONTROLS.split()
     digital = " ".join(f"d_{name}" for name in controls)
     return f"""* rufsar whole-ADC bench
@@ -114,7 +119,7 @@ rin vin_pin vin 100
 * Clock and reset
 vclk clk 0 pulse(0 {{vdd}} 31.25n 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})
-vcorr corr_en 0 {{vdd}}
+vcorr corr_en 0 {"{vdd}" if corr_en else "0"}
 vavg1 cal_avg1 0 {{vdd*{cal_avg >> 1}}}
 vavg0 cal_avg0 0 {{vdd*{cal_avg & 1}}}
 
@@ -130,7 +135,7 @@ xadc vdd 0 vref vcm vip vin {CONTROLS} dec decb rufsar_adc
 
 .control
 save i(vdd_source) i(vref_source) i(vcm_source)
-tran 1n {stop:.4e} 0 5n
+tran 1n {stop:.4e} 0 {max_step}
 wrdata supply.txt i(vdd_source) i(vref_source) i(vcm_source)
 {chr(10).join(probes)}
 .endc
@@ -145,21 +150,58 @@ def read_results(log):
         raise BenchError(f"expected one calibration result, found {len(calibration)}")
     time, codes, offset = calibration[0]
     errors = dict(zip(range(9, 3, -1), (int(word) / 32 for word in codes.split())))
-    conversions = [(float(time_ns) * 1e-9, int(code), int(raw))
-                   for time_ns, code, raw in re.findall(r"(?m)^rufsar_code time_ns (\S+) code (\d+) code_raw (\d+)\s*$", log)]
+    conversions = [(float(time_ns) * 1e-9, int(code), int(raw), int(corrected) / 32)
+                   for time_ns, code, raw, corrected in re.findall(
+                       r"(?m)^rufsar_code time_ns (\S+) code (\d+) code_raw (\d+) corrected_32 (-?\d+)\s*$", log)]
     return errors, int(offset) / 32, conversions
 
 
+SOURCES = ("vdd", "vref", "vcm")
+
+
 def read_supply(path):
-    """Time and total supply current drawn from vdd, vref and vcm (A), from wrdata's columns."""
+    """Time and the current drawn from each of vdd, vref and vcm (A), from wrdata's columns."""
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise BenchError(f"can't read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 6:
+    if data.ndim != 2 or data.shape[1] != 2 * len(SOURCES):
         raise BenchError(f"{path} should hold three time and current pairs")
-    # The sources' currents flow into their + node, so a drawn current reads negative
-    return data[:, 0], -(data[:, 1] + data[:, 3] + data[:, 5])
+    # A source's current flows into its + node, so a drawn current reads negative
+    return data[:, 0], {name: -data[:, 2 * index + 1] for index, name in enumerate(SOURCES)}
+
+
+def supply_figures(path, window):
+    """Mean current of each source over the window, and the sum of their magnitudes, in uA.
+
+    A source that sinks on average (vcm can) adds its magnitude, because the regulator
+    behind it must sink that charge. A signed sum would let it subtract from the others.
+    """
+    times, currents = read_supply(path)
+    values = {f"supply_{name}_ua": abs(measure.average(times, current, *window)) * 1e6
+              for name, current in currents.items()}
+    values["supply_current_ua"] = sum(values.values())
+    return values
+
+
+def conversion_figures(conversions, differential):
+    """Linearity and offsets from the converted codes: the shorted input first, then the DC points."""
+    expected = len(differential)
+    if len(conversions) < expected:
+        raise BenchError(f"the controller gave {len(conversions)} conversions, the bench needs {expected}")
+    for number, (time, *_) in enumerate(conversions[:expected]):
+        due = edge(conversion_start(number) + 15)
+        if abs(time - due) > CLOCK / 2:
+            raise BenchError(f"conversion {number} ended at {time * 1e9:.1f} ns, the bench expected {due * 1e9:.1f} ns")
+    _, _, shorted_raw, shorted_corrected = conversions[0]
+    dc = conversions[SHORTED:expected]
+    inputs_lsb = [value / (2 * 1.2 / 1024) for value in differential[SHORTED:]]
+    return {
+        "linearity_error_lsb": measure.best_fit_error(inputs_lsb, [measure.code_value(code) for _, code, _, _ in dc]),
+        "uncorrected_linearity_error_lsb": measure.best_fit_error(inputs_lsb, [measure.raw_value(raw) for _, _, raw, _ in dc]),
+        "offset_before_lsb": measure.raw_value(shorted_raw),
+        "offset_after_lsb": shorted_corrected,
+    }
 
 
 def read_error_code(log, bit):
@@ -170,34 +212,25 @@ def read_error_code(log, bit):
     return int(found[0]) / 32
 
 
+def residue_figures(log, reference):
+    """Bit 9's error code at K = 16 against its reference from the capacitances."""
+    code = read_error_code(log, 9)
+    return {"e9_error_lsb": abs(code - reference), "e9_code_lsb": code, "e9_reference_lsb": reference}
+
+
 def figures(log, folder, caps, differential, window, full_scale):
     errors, offset, conversions = read_results(log)
-    expected = len(differential)
-    if len(conversions) < expected:
-        raise BenchError(f"the controller gave {len(conversions)} conversions, the bench needs {expected}")
-    for number, (time, _, _) in enumerate(conversions[:expected]):
-        due = edge(conversion_start(number) + 15)
-        if abs(time - due) > CLOCK / 2:
-            raise BenchError(f"conversion {number} ended at {time * 1e9:.1f} ns, the bench expected {due * 1e9:.1f} ns")
-    shorted = conversions[0]
-    dc = conversions[SHORTED:expected]
-    inputs_lsb = [value / (2 * 1.2 / 1024) for value in differential[SHORTED:]]
-
     matrix = capacitance.coupling_matrix(caps, capacitance.evaluated_values(log))
     reference = capacitance.error_codes(matrix)
 
-    times, current = read_supply(folder / "supply.txt")
-    values = {
-        "linearity_error_lsb": measure.best_fit_error(inputs_lsb, [measure.code_value(code) for _, code, _ in dc]),
-        "uncorrected_linearity_error_lsb": measure.best_fit_error(inputs_lsb, [measure.raw_value(raw) for _, _, raw in dc]),
+    values = conversion_figures(conversions, differential)
+    values.update(supply_figures(folder / "supply.txt", window))
+    values.update({
         "error_code_error_lsb": measure.worst_error(errors, reference),
         "msb_excess_lsb": capacitance.msb_excess(matrix),
-        "offset_before_lsb": measure.raw_value(shorted[2]),
-        "offset_after_lsb": measure.code_value(shorted[1]),
         "offset_code_lsb": offset,
-        "supply_current_ua": measure.average(times, current, *window) * 1e6,
         "full_scale_v": full_scale,
-    }
+    })
     for bit in capacitance.MSBS:
         values[f"e{bit}_code_lsb"] = errors[bit]
         values[f"e{bit}_reference_lsb"] = reference[bit]
@@ -209,6 +242,9 @@ def main(argv=None):
     parser.add_argument("--skew", action="store_true", help="use the test copy of the array with C9 short by two units a side")
     parser.add_argument("--residue", action="store_true",
                         help="only bit 9's sub-measurements at K = 16, with the inputs at the rails and reversed between p and n")
+    parser.add_argument("--corr-en", type=int, choices=(0, 1), default=1,
+                        help="level of corr_en; 0 gives the uncorrected codes, for a recorded check of the skew rows")
+    parser.add_argument("--max-step", default="5n", help="ngspice's largest time step, halved once a corner to show the figures hold")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -230,14 +266,14 @@ def main(argv=None):
     array = 512 * UNIT_CAPACITANCE[os.environ.get("SIGNOFF_CAP", "typ")]
     full_scale = vref * array / (array + TOP_CAPACITANCE)
     differential = inputs(vcm, full_scale)
-    window = (edge(conversion_start(SHORTED)), edge(conversion_start(SHORTED + DC_POINTS)))
+    window = supply_window()
     caps = capacitance.capacitors(top_text + netlist_text, "xadc rufsar_adc")
     if args.residue:
         text = deck(header, netlist, capacitance.probes(caps), residue_pwl(vref, 1), residue_pwl(vref, -1),
-                    RESIDUE_AVERAGING, edge(RESIDUE_OFFSET_EDGES + 2 * RESIDUE_SUB_EDGES + 2))
+                    RESIDUE_AVERAGING, edge(RESIDUE_OFFSET_EDGES + 2 * RESIDUE_SUB_EDGES + 2), max_step=args.max_step)
     else:
         text = deck(header, netlist, capacitance.probes(caps), input_pwl(differential, vcm, 1), input_pwl(differential, vcm, -1),
-                    0, edge(conversion_start(len(differential)) + 2))
+                    0, edge(conversion_start(len(differential)) + 2), bool(args.corr_en), args.max_step)
     (folder / "adc.sp").write_text(text)
 
     run = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, capture_output=True, text=True)
@@ -246,9 +282,8 @@ def main(argv=None):
     if run.returncode != 0 or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", log):
         raise BenchError(f"ngspice failed (exit {run.returncode}); see {folder / 'adc.log'}")
     if args.residue:
-        code = read_error_code(log, 9)
         reference = capacitance.error_codes(capacitance.coupling_matrix(caps, capacitance.evaluated_values(log)))[9]
-        values = {"e9_error_lsb": abs(code - reference), "e9_code_lsb": code, "e9_reference_lsb": reference}
+        values = residue_figures(log, reference)
     else:
         values = figures(log, folder, caps, differential, window, full_scale)
     for name, value in values.items():

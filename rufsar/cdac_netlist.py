@@ -8,7 +8,8 @@ from pathlib import Path
 
 BITS = 10
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1 l=1"
-SKEWED_UNITS = 2
+# Units of each MSB that the skewed test copy ties to vcm, the same on both sides
+SKEWED_UNITS = {9: 7, 8: 2, 7: 1, 6: 1}
 
 
 def units(bit):
@@ -28,13 +29,14 @@ def netlist(skewed=False):
         "* One instance a unit so that every unit gets its own mismatch draw.",
     ]
     if skewed:
-        lines.append(f"* Test copy: {SKEWED_UNITS} units of C9 a side sit on vcm, so E_9 = -1 LSB.")
+        tied = ", ".join(f"{count} of C{bit}" for bit, count in SKEWED_UNITS.items())
+        lines.append(f"* Test copy: {tied} sit on vcm on each side, so the MSB residues are -3, 0, 0 and -1 LSB.")
     lines.append(f".subckt {name} {ports(['vcm'] if skewed else [])}")
     for side in "pn":
         for bit in reversed(range(BITS)):
             lines.append(f"* C{bit} {side}, {units(bit)} units")
             for index in range(units(bit)):
-                bottom = "vcm" if skewed and bit == 9 and index < SKEWED_UNITS else f"bot_{side}{bit}"
+                bottom = "vcm" if skewed and index < SKEWED_UNITS.get(bit, 0) else f"bot_{side}{bit}"
                 lines.append(f"xc{side}{bit}_{index} top_{side} {bottom} {UNIT}")
     lines += [f".ends {name}", ""]
     return "\n".join(lines)

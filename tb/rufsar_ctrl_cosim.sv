@@ -55,7 +55,15 @@ module rufsar_ctrl_cosim (
                  ctrl.error_code[10-ctrl.bit_index]);
     end
 
+  // Corrected value of each conversion at 1/32 LSB, before rounding and clamping. It is read
+  // in the active region of the edge that ends the conversion, before the controller's
+  // registers move, so it is the value that code was made from.
+  logic signed [17:0] corrected_32;
+  always @(posedge in_bus[5])
+    if (ctrl.phase == ctrl.CONVERT && ctrl.step == 4'd14) corrected_32 = ctrl.corrected;
+
   always @(posedge valid)
-    $display("rufsar_code time_ns %0.3f code %0d code_raw %0d", $realtime, code, code_raw);
+    $display("rufsar_code time_ns %0.3f code %0d code_raw %0d corrected_32 %0d", $realtime, code, code_raw,
+             corrected_32);
 
 endmodule

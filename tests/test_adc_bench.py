@@ -12,7 +12,7 @@ def test_results_are_read_in_lsb():
     errors, offset, conversions = adc_bench.read_results((CASES / "adc_results.log").read_text())
     assert errors == {9: -1.0, 8: 0.5, 7: 0.25, 6: 0.125, 5: 0.0625, 4: 0.03125}
     assert offset == pytest.approx(-25 / 32)
-    assert conversions == [(pytest.approx(10532.76e-9), 512, 1019), (pytest.approx(11532.76e-9), 93, 188)]
+    assert conversions == [(pytest.approx(10532.76e-9), 512, 1019, 3 / 32), (pytest.approx(11532.76e-9), 93, 188, -13395 / 32)]
 
 
 @pytest.mark.parametrize("log", [
@@ -26,10 +26,12 @@ def test_a_missing_or_garbled_calibration_fails(log):
         adc_bench.read_results(log)
 
 
-def test_supply_sums_the_three_sources_as_drawn_current():
-    times, current = adc_bench.read_supply(CASES / "supply_three.txt")
+def test_supply_reads_each_source_as_drawn_current():
+    times, currents = adc_bench.read_supply(CASES / "supply_three.txt")
     assert list(times) == [0, 1e-6, 2e-6]
-    assert current == pytest.approx([11e-6, 11e-6, 31e-6])
+    assert currents["vdd"] == pytest.approx([10e-6, 10e-6, 30e-6])
+    assert currents["vref"] == pytest.approx([2e-6, 2e-6, 2e-6])
+    assert currents["vcm"] == pytest.approx([-1e-6, -1e-6, -1e-6])
 
 
 @pytest.mark.parametrize("name", ["supply_two.txt", "missing.txt", "adc_results.log"])
@@ -94,3 +96,70 @@ def test_error_code_is_read_once_and_in_lsb():
 def test_a_missing_or_repeated_error_code_fails(log):
     with pytest.raises(adc_bench.BenchError):
         adc_bench.read_error_code(log, 9)
+
+
+# A run of the bench, reduced to its log and supply file: the shorted input, six DC points
+# whose corrected codes lie on a line and whose raw codes carry a 1 LSB bump on the third,
+# and one conversion past the last. In the supply file vdd draws 50 uA during calibration and
+# 4 uA over the six conversions, vref 1 uA, and vcm sinks 2 uA.
+RUN_INPUTS = adc_bench.inputs(0.6, 1.0)
+
+
+def run_figures():
+    _, _, conversions = adc_bench.read_results((CASES / "adc_run.log").read_text())
+    return adc_bench.conversion_figures(conversions, RUN_INPUTS)
+
+
+def test_linearity_is_from_the_corrected_codes_of_the_dc_points():
+    assert run_figures()["linearity_error_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_uncorrected_linearity_is_from_the_raw_codes():
+    # A unit bump at the third of six evenly spaced points leaves 86/105 after the fit
+    assert run_figures()["uncorrected_linearity_error_lsb"] == pytest.approx(86 / 105)
+
+
+def test_offsets_come_from_the_shorted_conversion():
+    values = run_figures()
+    assert values["offset_before_lsb"] == pytest.approx(-0.75)
+    assert values["offset_after_lsb"] == pytest.approx(5 / 32)
+
+
+def test_a_late_conversion_fails():
+    _, _, conversions = adc_bench.read_results((CASES / "adc_run.log").read_text())
+    late = [conversions[0], (conversions[1][0] + adc_bench.CLOCK, *conversions[1][1:]), *conversions[2:]]
+    with pytest.raises(adc_bench.BenchError):
+        adc_bench.conversion_figures(late, RUN_INPUTS)
+
+
+def test_too_few_conversions_fail():
+    _, _, conversions = adc_bench.read_results((CASES / "adc_run.log").read_text())
+    with pytest.raises(adc_bench.BenchError):
+        adc_bench.conversion_figures(conversions[:6], RUN_INPUTS)
+
+
+def test_supply_is_averaged_over_the_dc_conversions_and_counts_a_sinking_source():
+    values = adc_bench.supply_figures(CASES / "supply_run.txt", adc_bench.supply_window())
+    assert values["supply_vdd_ua"] == pytest.approx(4)
+    assert values["supply_vref_ua"] == pytest.approx(1)
+    assert values["supply_vcm_ua"] == pytest.approx(2)
+    assert values["supply_current_ua"] == pytest.approx(7)
+
+
+def test_supply_window_outside_the_run_fails():
+    with pytest.raises(Exception):
+        adc_bench.supply_figures(CASES / "supply_three.txt", adc_bench.supply_window())
+
+
+@pytest.mark.parametrize("reference, error", [(-0.25, 0.125), (-0.5, 0.125), (0.25, 0.625)])
+def test_residue_error_is_the_distance_of_code_and_reference(reference, error):
+    values = adc_bench.residue_figures((CASES / "adc_run.log").read_text(), reference)
+    assert values["e9_code_lsb"] == pytest.approx(-0.375)
+    assert values["e9_error_lsb"] == pytest.approx(error)
+
+
+def test_corr_en_and_time_step_reach_the_deck():
+    text = adc_bench.deck("h", "n", [], "0 0", "0 0", 0, 1e-6, corr_en=False, max_step="2.5n")
+    assert "vcorr corr_en 0 0\n" in text
+    assert "tran 1n 1.0000e-06 0 2.5n" in text
+    assert "vcorr corr_en 0 {vdd}\n" in adc_bench.deck("h", "n", [], "0 0", "0 0", 0, 1e-6)
