@@ -2,7 +2,9 @@
 
 The error of each MSB is computed from every capacitance between the bottom-plate nets and
 the top-plate nets, with the values that ngspice evaluated for the sample, and normalized as
-the controller's arithmetic is: the weights of a side sum to 512 units.
+the controller's arithmetic is: the weights of a side sum to 512 units. The netlist is the
+schematic or the flat extraction that signoff hands the benches, whose wiring capacitors
+join the same port nets.
 """
 
 import re
@@ -63,6 +65,8 @@ def capacitors(text, top):
         local = dict(zip(ports, nets))
 
         def net(node):
+            if node in ("0", "gnd"):
+                return "0"
             return local.get(node, f"{inner}{node}")
 
         for card in body:
@@ -86,6 +90,27 @@ def capacitors(text, top):
     ports = cells[words[-1]][0]
     walk(words[-1], words[0], ports, "")
     return found
+
+
+def mim_devices(text, cell):
+    """(units, shorted) of the MIM devices in a cell: each instance counts once, whatever its m.
+
+    A unit joins two different nets. A shorted one is a dummy, which LVS drops.
+    """
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise NetlistError(f"no .subckt {cell} in the netlist")
+    joined = shorted = 0
+    for card in cells[cell][1]:
+        words = [word for word in card.split() if "=" not in word]
+        if words[0].startswith("x") and words[-1] == MIM:
+            if len(words) != 4:
+                raise NetlistError(f"MIM device with {len(words) - 2} nodes: {card!r}")
+            if words[1] == words[2]:
+                shorted += 1
+            else:
+                joined += 1
+    return joined, shorted
 
 
 def joins_plates(first, second, tops=("top_p", "top_n")):
@@ -149,6 +174,16 @@ def msb_excess(matrix):
     steps = [(weights["p"][bit] + weights["n"][bit]) / 2 for bit in BITS]
     steps[0] = weights["p"][0] / 2
     return max(steps[bit] - (sum(steps[1:bit]) + steps[0] + 0.5) for bit in MSBS)
+
+
+def units(bit):
+    return 1 if bit == 0 else 2 ** (bit - 1)
+
+
+def capacitor_errors(matrix, bits=range(4)):
+    """{(side, bit): weight minus nominal units, in LSB} of each side's capacitors."""
+    weights = side_weights(matrix)
+    return {(side, bit): weights[side][bit] - units(bit) for side in "pn" for bit in bits}
 
 
 def coupling_matrix(caps, values, tops=("top_p", "top_n")):

@@ -32,26 +32,27 @@ xcomparator vdd vss top_p top_n strobe dec decb rufsar_comparator
 cw_top_p top_p vss 15f
 cw_top_n top_n vss 15f
 
-* Bottom-plate buses on met2, shielded from the top plates: 2 fF of run plus 0.1 fF a unit
-cw_bot_p9 bot_p9 vss 27.6f
-cw_bot_p8 bot_p8 vss 14.8f
-cw_bot_p7 bot_p7 vss 8.4f
-cw_bot_p6 bot_p6 vss 5.2f
-cw_bot_p5 bot_p5 vss 3.6f
-cw_bot_p4 bot_p4 vss 2.8f
-cw_bot_p3 bot_p3 vss 2.4f
-cw_bot_p2 bot_p2 vss 2.2f
-cw_bot_p1 bot_p1 vss 2.1f
-cw_bot_p0 bot_p0 vss 2.1f
-cw_bot_n9 bot_n9 vss 27.6f
-cw_bot_n8 bot_n8 vss 14.8f
-cw_bot_n7 bot_n7 vss 8.4f
-cw_bot_n6 bot_n6 vss 5.2f
-cw_bot_n5 bot_n5 vss 3.6f
-cw_bot_n4 bot_n4 vss 2.8f
-cw_bot_n3 bot_n3 vss 2.4f
-cw_bot_n2 bot_n2 vss 2.2f
-cw_bot_n1 bot_n1 vss 2.1f
-cw_bot_n0 bot_n0 vss 2.1f
+* Bottom-plate runs from the array to the drivers, 2 fF each. The wiring inside the
+* array comes with its extraction.
+cw_bot_p9 bot_p9 vss 2f
+cw_bot_p8 bot_p8 vss 2f
+cw_bot_p7 bot_p7 vss 2f
+cw_bot_p6 bot_p6 vss 2f
+cw_bot_p5 bot_p5 vss 2f
+cw_bot_p4 bot_p4 vss 2f
+cw_bot_p3 bot_p3 vss 2f
+cw_bot_p2 bot_p2 vss 2f
+cw_bot_p1 bot_p1 vss 2f
+cw_bot_p0 bot_p0 vss 2f
+cw_bot_n9 bot_n9 vss 2f
+cw_bot_n8 bot_n8 vss 2f
+cw_bot_n7 bot_n7 vss 2f
+cw_bot_n6 bot_n6 vss 2f
+cw_bot_n5 bot_n5 vss 2f
+cw_bot_n4 bot_n4 vss 2f
+cw_bot_n3 bot_n3 vss 2f
+cw_bot_n2 bot_n2 vss 2f
+cw_bot_n1 bot_n1 vss 2f
+cw_bot_n0 bot_n0 vss 2f
 
 .ends rufsar_adc

@@ -120,3 +120,62 @@ def test_missing_value_or_subcircuit_fails():
         capacitance.capacitors("* nothing\n", "xadc a b rufsar_adc")
     with pytest.raises(capacitance.NetlistError):
         capacitance.capacitors(".subckt a x\nc1 x 0 1f\n", "xa x a")
+
+
+EXTRACTED_TOP = ("xcdac top_p top_n " + " ".join(f"bot_{side}{bit}" for side in "pn" for bit in range(9, -1, -1))
+                 + " vss rufsar_cdac")
+
+
+def test_extracted_netlist_gives_wiring_capacitors_by_ngspice_name():
+    caps = capacitance.capacitors((CASES / "extracted_array.spice").read_text(), EXTRACTED_TOP)
+    assert ("c.xcdac.x0.c1", "top_p", "bot_p9") in caps
+    assert ("c.xcdac.cw0", "bot_p1", "top_p") in caps
+    assert ("c.xcdac.cw3", "bot_n9", "top_p") in caps
+    assert ("c.xcdac.cw2", "top_p", "untied_substrate") in caps
+    assert ("c.xcdac.cw5", "bot_p1", "0") in caps
+    assert len(caps) == 11
+    assert sorted(capacitance.probes(caps)) == [
+        "print @c.xcdac.cw0[capacitance]",
+        "print @c.xcdac.cw3[capacitance]",
+        "print @c.xcdac.x0.c1[capacitance]",
+        "print @c.xcdac.x1.c1[capacitance]",
+        "print @c.xcdac.x3.c1[capacitance]",
+        "print @c.xcdac.x4.c1[capacitance]",
+    ]
+
+
+def test_extracted_wiring_adds_to_the_mim_between_the_same_nets():
+    caps = capacitance.capacitors((CASES / "extracted_array.spice").read_text(), EXTRACTED_TOP)
+    values = {"c.xcdac.x0.c1": 2e-15, "c.xcdac.x1.c1": 1e-15, "c.xcdac.x3.c1": 3e-15, "c.xcdac.x4.c1": 1e-15,
+              "c.xcdac.cw0": 0.5e-15, "c.xcdac.cw3": 0.25e-15}
+    matrix = capacitance.coupling_matrix(caps, values)
+    assert matrix[("bot_p1", "top_p")] == pytest.approx(1.5e-15)
+    assert matrix[("bot_n9", "top_p")] == pytest.approx(0.25e-15)
+    assert ("bot_p9", "bot_p1") not in matrix
+
+
+def test_mim_count_takes_each_instance_once_and_dummies_apart():
+    text = (CASES / "extracted_array.spice").read_text()
+    assert capacitance.mim_devices(text, "rufsar_cdac") == (4, 1)
+
+
+@pytest.mark.parametrize("card", ["X9 top_p sky130_fd_pr__cap_mim_m3_1 l=1 w=1", "X9 top_p bot_p1 vss sky130_fd_pr__cap_mim_m3_1 l=1 w=1"])
+def test_mim_with_wrong_nodes_fails(card):
+    text = (CASES / "extracted_array.spice").read_text().replace(".ends", card + "\n.ends")
+    with pytest.raises(capacitance.NetlistError):
+        capacitance.mim_devices(text, "rufsar_cdac")
+
+
+def test_mim_count_of_a_missing_cell_fails():
+    with pytest.raises(capacitance.NetlistError):
+        capacitance.mim_devices((CASES / "extracted_array.spice").read_text(), "rufsar_cdac_skew")
+
+
+def test_capacitor_errors_of_each_side_in_either_order():
+    # Half a unit extra on C1 p: its weight is 512 * 1.5 / 512.5; a quarter unit on C2 n
+    errors = capacitance.capacitor_errors(array({("bot_p1", "top_p"): 0.5, ("bot_n2", "top_n"): 0.25}))
+    assert errors["p", 1] == pytest.approx(512 * 1.5 / 512.5 - 1, abs=1e-9)
+    assert errors["n", 2] == pytest.approx(512 * 2.25 / 512.25 - 2, abs=1e-9)
+    assert errors["p", 2] == pytest.approx(512 * 2 / 512.5 - 2, abs=1e-9)
+    assert errors["n", 0] == pytest.approx(512 / 512.25 - 1, abs=1e-9)
+    assert set(errors) == {(side, bit) for side in "pn" for bit in range(4)}
