@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl sim test pytest signoff clean
+.PHONY: all rtl layout sim test pytest signoff clean
 
 all: rtl
 
@@ -14,17 +14,41 @@ $(BUILD)/rufsar_ctrl_cosim.vvp: rtl/rufsar_ctrl.sv tb/rufsar_ctrl_cosim.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ -s rufsar_ctrl_cosim $^
 
+# Unit-capacitor array, drawn by klayout.db
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/rufsar_cdac.gds
+
+$(BUILD)/rufsar_cdac.gds: layout/rufsar_cdac.py
+	@mkdir -p $(BUILD)
+	$(PYTHON_EXE) layout/rufsar_cdac.py --out $@
+
 # Whole ADC on transistors at the typical corner
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/rufsar.toml adc --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run signoff/rufsar.toml
+# Every configuration runs, and the first failure is passed on at the end
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: rtl pytest signoff
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+test: rtl layout pytest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# Crossed corners, outside CI: each block's shortest bench at five crossings of process,
+# supply, temperature and passives. The comparator runs last. Failures are kept in the table.
+CROSSED := corners/rufsar_crossed.toml
+CROSSINGS := ss_hot,ff_low_hot,ff_cold,ss_cold_rc_low,ff_hot_rc_high
+CROSSED_BENCHES := sampler dac_settling comparator_speed comparator_offset
+
+.PHONY: crossed
+crossed: rtl layout
+	@status=0; for bench in $(CROSSED_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSSED) $$bench --corner $(CROSSINGS) -j 2 --out $(BUILD)/work_crossed/$$bench || status=1; \
+	done; $(PYTHON) corners/crossed_table.py $(BUILD)/work_crossed || status=1; exit $$status

@@ -15,8 +15,11 @@ rip ip top_p 100
 rin in top_n 100
 xcp top_p vcm sky130_fd_pr__cap_mim_m3_1 w=25.93 l=25.93
 xcn top_n vcm sky130_fd_pr__cap_mim_m3_1 w=25.93 l=25.93
+cw_top_p top_p 0 15f
+cw_top_n top_n 0 15f
 
-vstrobe strobe 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+* strobe from the controller's bridge, 200 ps edges
+vstrobe strobe 0 pulse(0 {vdd} 10n 200p 200p 31.05n 62.5n)
 
 xdut vdd 0 top_p top_n strobe dec decb rufsar_comparator
 

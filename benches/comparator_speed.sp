@@ -15,8 +15,11 @@ bin in 0 v={vcm} - {vd/2}*v(sign)
 rip ip top_p 100
 rin in top_n 100
 xdac top_p top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 rufsar_cdac
+cw_top_p top_p 0 15f
+cw_top_n top_n 0 15f
 
-vstrobe strobe 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+* strobe from the controller's bridge, 200 ps edges
+vstrobe strobe 0 pulse(0 {vdd} 31.25n 200p 200p 31.05n 62.5n)
 
 xdut vdd 0 top_p top_n strobe dec decb rufsar_comparator
 
@@ -31,9 +34,10 @@ tran 10p 190n
 let half = v(vdd)[0]/2
 set half = "$&half"
 
-* The first strobe only sets the SR latch, so a wrong decision leaves a measure empty.
+* The strobe clears dec, so a low decision is held once the latch's pfell detector fires.
+* A wrong decision leaves a measure empty.
 meas tran positive trig v(strobe) val=$half rise=2 targ v(dec) val=$half rise=1 td=94n
-meas tran negative trig v(strobe) val=$half rise=3 targ v(dec) val=$half fall=1 td=156n
+meas tran negative trig v(strobe) val=$half rise=3 targ v(xdut.pfell) val=$half rise=1 td=156n
 let decision_ns = 1e9*max(positive, negative)
 print decision_ns
 .endc

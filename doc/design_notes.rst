@@ -49,12 +49,50 @@ The sampler bench took 6 minutes 50 seconds.
    bring a run under 5 minutes. At reltol = 3e-4 the device-voltage peaks read several
    percent high, so we kept 2e-4.
 
-The sampler's devices see a few tens of mV above vdd.
-   Every CMOS inverter driven by a fast edge overshoots its rail for under a nanosecond
-   (the first inverter by 8 mV, ``kick`` by 33 mV at tt and 51 mV at ss_cold), so the
-   literal peak of Vgs, Vgd or Vds over the run is 1.2 to 3 % above vdd at every corner.
-   The bootstrapped switch itself stays near 0.8 vdd. The row sampler_device_voltage
-   stays unmet and is on the pending list.
+The sampler's devices saw up to 3 % more than vdd.
+   Every inverter overshoots its rail while its input edge couples through Cgd and the
+   device that holds the rail is still fully on. With the controller's 200 ps edges a
+   short run at tt read 33 mV above vdd on ``hold``, 41 mV on ``kick`` at the sampling
+   edge and 28 mV on ``pass_gate`` at the start of tracking, so xsk_n, xsl_n, xkick and
+   xfol saw up to 1.841 V (ratio 1.023). Slower or more heavily loaded edges only shrink
+   the overshoot, and the first stage's gate sees the controller's full swing, so a
+   20 uV undershoot of ``hold`` already put xsi_n's Vgd over vdd. The buffers, the
+   bootstrap and its discharge path now run between ``vss_high`` and ``vdd_low``, each
+   about 0.1 V inside the rails, from a divider of two long MOS devices around a
+   2.4 uA bleed (a pfet to vdd, an nfet to vss, about 45 kohm each, decoupled by MIM
+   capacitors). The stages whose inputs swing rail to rail (xsi, xri) and ``kick`` pull
+   down to ``vss_high``, while ``track`` and ``hold_late`` still reach vss so that the
+   switches and xdis stay fully off. Short runs of steps between 0.025 and 1.175 V read
+   0.965 at tt, 0.994 at ss_cold and 0.967 at ff_hot, and the whole sampler bench reads
+   0.987 at ss_cold (xsl_n, 1.678 V) and 0.969 at ff_hot. The boost falls with
+   ``vdd_low``, and Ron at ss_cold is now 127 to 254 ohm over 0 to 1.2 V (limit 300).
+
+``kick`` went 117 mV below ground at ss_cold.
+   The falling ``hold`` coupled into ``kick`` at the start of tracking while xsk_n was
+   turning off, and xsl_n then saw ``hold_late`` at ``vdd_low`` against a gate below
+   ground (ratio 1.012). xsk_n now pulls ``kick`` to ``vss_high``, which also keeps xpu
+   and xkick well within their ratings.
+
+xoff comes within 1 % of vdd at ss_cold.
+   xoff conducts once ``track`` is a threshold below its gate, so its channel sees the
+   boosted gate less ``vdd_low`` - Vt. With its gate on ``vdd_low`` that is 0.994 vdd
+   with 1.175 V at the input. A boost capacitor of 49 fF instead of 55 fF gave 0.987 but
+   Ron of 272 ohm at 1.2 V, too close to the limit and to the SFDR budget, so the boost
+   stayed. xoff's gate can't go back on vdd, because ``track`` undershoots ground by
+   13 mV at ss_cold.
+
+A 20 um bleed nfet failed the model check at ss_cold.
+   The kit's bin for a 0.42/20 um nfet gives a negative Pclm at ss, and ngspice stops.
+   The bleed is two 0.42/8 um nfets in series.
+
+The strobes made the sampler bench ten times slower.
+   Eleven strobes a conversion need about 80 time points each, a thousand a conversion
+   against a hundred before, and each point costs 20 to 25 ms with the drivers' 900
+   transistors. Device bypass (``bypass=1``) halves the time of a point and left the
+   device-voltage peaks within 1e-5, and reltol 5e-4 with gear integration saved only
+   a further 12 % while reading the peaks 0.3 % low, so we kept reltol 2e-4. A run still
+   takes 25 to 30 minutes on a loaded core, and the first runs hit the bench's 20-minute
+   limit.
 
 Comparator
 ----------
@@ -74,14 +112,61 @@ The SR latch's state biased the decision.
 The input pair was nearly off at ss_cold.
    The pfet_01v8 threshold is about 1.0 V at tt and 1.2 V at ss_cold, against at most
    1.1 V of drive from a 0.6 V gate at 1.7 V, and the body effect of bodies on vdd made
-   it worse. The pair's bodies now sit on the tail and its length is 0.35 um, which
-   brings the ss_cold decision to 5.6 ns.
+   it worse. The pair's bodies were first put on the tail and its length set to 0.35 um,
+   which brought the ss_cold decision to 5.6 ns. That made the trip point depend on the
+   comparator's history (see below), and the bodies are back on vdd.
 
 The latch dominated the offset.
    With W = 2 um, L = 0.5 um latch inputs the preamplifier's gain at the trip point
    was only about 3.3, so the latch added about 1.5 mV sigma at the input. With
    L = 2 um the latch trips near 1 V on the integrating nodes (gain about 7), its share
    falls to about 0.3 mV, and the pair could shrink from 20 to 16 um2.
+
+The trip point on floating top plates depended on the comparator's history.
+   With the pair's wells on the tail and the tail left floating in reset, the tail
+   drifted down through the pair for as long as the reset lasted, and each strobe swung
+   tail and wells by about 0.9 V against the top plates. At ff_hot, sample 1, bit 9's p
+   and n sub-measurements saw trip points more than 1.35 mV apart. The wells now sit on
+   vdd, a reset nfet (``xtrs``) empties the tail in every reset, and the integrating nodes
+   and the latch tail are driven in both phases, so every decision starts from one state.
+   A low-threshold pair was not an option for the headroom, because the kit gives
+   pfet_01v8_lvt 10.9 mV um of threshold mismatch against 5.9 for pfet_01v8, which would
+   need four times the gate area. A 2/0.3 um tail switch with the source close to vdd is
+   enough at ss_cold (7.0 ns at 0.6 mV).
+
+The latch feet were pumped above vdd.
+   The foot nodes between the cross-coupled nfets and the integrating-node nfets floated
+   while the strobe rose and reached 3.4 to 3.9 V at ff_hot. The latch is now the usual
+   double-tail second stage turned over: a pfet driven by each integrating node holds its
+   output at vdd in reset, in parallel with the cross-coupled pfet, and the cross-coupled
+   nfets sit on a latch tail driven by an inverter. The pull-ups (4/1 um) must beat the
+   cross-coupled nfets, or the latch fires on its own offset as soon as the strobe rises.
+   With 1/0.5 um nfets on a 2/0.15 um tail switch it did (outputs at 0.2 V 0.7 ns after
+   the strobe at tt), and 0.5/1 um nfets wait for dip and din to rise.
+
+The pull-ups set the offset when the latch fired early.
+   With 4/1 um pull-ups against the 0.5/1 um nfets the latch fired once dip and din
+   reached 0.2 to 0.3 V, where the preamplifier's gain is only about 3, and the offset
+   sigma over 30 samples at tt was 2.9 mV. The pull-ups are now 8/0.5 um, the same gate
+   area at four times the strength, so the latch waits until dip and din reach 0.75 to
+   1.05 V. The sigma fell to 1.9 mV and the ss_cold decision at 0.6 mV rose from 5.5 to
+   7.0 ns.
+
+A slow latch-tail pull-up let the strobe pump the latch tail to 2.17 V.
+   A 0.42/1 um pfet, meant to raise the latch tail only after the outputs, left the node
+   so weakly held that the clock edge coupled it 0.47 V above vdd at ss_cold. The latch
+   tail inverter is now 1/0.15 um on both sides, and the long cross-coupled nfets set
+   the latch current.
+
+The NAND SR latch's stack nodes went 0.31 V below ground.
+   A stack node floats whenever its lower nfet turns off, and the falling gate then
+   couples it below ground. With both NAND inputs switching, either order of the stack
+   had a sequence that did it (ss_cold, a low decision after a high one). The SR latch is
+   replaced by a transmission-gate latch, transparent while the strobe is high and
+   holding while it is low, which has no stacked devices. It also gives an unresolved
+   decision a defined value: dec follows the nfell detector, whose threshold sits well
+   below the latch's metastable level, so a latch that has not resolved by the clock
+   edge hands the controller dec low.
 
 Drivers
 -------
@@ -132,6 +217,21 @@ The comparator seemed to remember its last decision, and ss_cold read 6 LSB of I
    bench now runs at trtol = 1, which doubles its run time. A rerun of the ss_cold deck
    then put the uncorrected codes 0.94 LSB off the line.
 
+A whole-ADC run still takes about 9 minutes at tt on one core.
+   We profiled before changing anything. With ``top -H`` on a run at tt (old comparator,
+   skewed array) the Icarus co-simulation thread used 1.1 s of CPU over 8 min 45 s, so
+   ngspice's own device evaluation is the cost and Verilator's d_cosim would gain little
+   there. Over the first 3 us the run takes 3,852 time points, about 80 a clock cycle,
+   which the clock, strobe and driver edges and the latch's regeneration set. We timed
+   three solver changes on that 3 us window and on the whole run: KLU (2 min 02 s against
+   1 min 49 s with the default solver under the same load), Gear integration (2 min 30 s,
+   4,943 points) and a 5 ns print step in place of 1 ns (1 min 07 s against 1 min 30 s,
+   the same 3,850 points). Each of them flipped the last decision of the offset
+   conversion, whose input is zero, so offset_32 read +7 instead of -7 (0.44 LSB on
+   offset_after, nothing on the linearity or the error codes). None of them was taken,
+   because none is shown not to move a figure, and the run-time budget of 6 minutes at
+   ss_cold is not met.
+
 Open items
 ----------
 
@@ -151,7 +251,26 @@ The DAC gain falls with the input amplitude.
    0.15 V to 43 fF at 1.05 V, and each sampler switch's from 8.3 fF to 6.6 fF. The
    model will take this charge from a block run at each corner.
 
-The comparator's latch feet overshoot.
-   At each strobe rise the latch foot nodes swing to 2.5 to 2.85 V for about 1 ns, which
-   puts about 2.1 V across the drain and gate of the integrating-node devices (xdrp,
-   xdrn). A reset of the feet to vdd did not stop it. It does not move the decisions.
+Whole-ADC runs decide inputs of 0.5 to 2.2 mV wrongly at ss_cold.
+   A nominal ss_cold run of the adc bench with 4/1 um pull-ups gave error codes up to
+   0.51 LSB off (E_4 +0.53, E_5 -0.41, E_8 +0.44 LSB against under 0.07). Saving the top
+   plates, dec and the latch outputs showed decisions against inputs of -0.9 to -2.3 mV,
+   each made with 1 to 2 ns time steps through the latch's regeneration, during which the
+   two outputs swapped order from one step to the next. The comparator_history deck
+   reproduces it with the adc bench's settings (trtol = 1, 5 ns maximum step): of 24
+   decisions at 0.1 to 3 mV, one came out wrong with 4/1 um pull-ups and six with the
+   present 8/0.5 um ones (two at a 2.5 ns step), and none at a 100 ps step. With the
+   present pull-ups the nominal ss_cold adc run reads 1.79 LSB of linearity, 1.48 LSB
+   uncorrected and error codes 0.56 LSB off, so the whole-ADC figures at ss_cold hang on
+   the adc bench's time step. The block rows are taken at 25 to 100 ps steps.
+
+Unit array
+----------
+
+The top-plate spine couples to the MSB plates beside it.
+   In a trial layout the met4 spine that joins a side's straps sat in the plain 1.22 um
+   gap between the outer dummy column and column 0, 0.31 um from the plates. Magic's
+   extraction then held 0.69 fF more between top_p and bot_p9 and 0.36 fF more to each of
+   bot_p8 and bot_p7, since column 0 holds only units of C9, C8 and C7. The gap beside
+   column 0 is therefore 2 um wider, so the spine sits 1.31 um from the plates on either
+   side, and every bit's wiring capacitance to its top plate is 0.158 to 0.168 fF a unit.

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-specification and the plan and worked concrete failing cases through it by hand. A
-second reading of the plan added two more cases (10 and 11). The table keeps every
-case that held, what was changed and what now covers it. No limit of the
-specification was eased for any of them.
+The plan was reviewed before any circuit was drawn, from the specification and the plan
+alone: its budgets were recomputed, concrete cases were worked through its sequences, and
+small behavioural scripts checked the calibration arithmetic. No circuit was simulated
+for cases 1 to 11 (10 and 11 came from a second reading of the plan). Cases 12 to 23 come
+from the first whole circuit: its netlists, benches and measurements were read, and its
+benches were rerun at single corners with extra probes. For each case the table names the
+run or test that now covers it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1

@@ -133,6 +133,10 @@ a_out [{digital}] [{" ".join(controls)}] to_level
 
 xadc vdd 0 vref vcm vip vin {CONTROLS} dec decb rufsar_adc
 
+* The integrating nodes ramp by about 1 V while their difference carries the decision, so
+* the default reltol of 1e-3 left decisions on 1 mV inputs wrong at ss_cold.
+.options reltol=1e-4
+
 .control
 save i(vdd_source) i(vref_source) i(vcm_source)
 tran 1n {stop:.4e} 0 {max_step}
