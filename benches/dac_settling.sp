@@ -1,5 +1,11 @@
 rufsar bottom-plate drivers: bit 9 settling and break-before-make
 
+.include ../spice/rufsar_sampler.spice
+.include ../spice/rufsar_cdac.spice
+.include ../spice/rufsar_drivers.spice
+.include ../spice/rufsar_comparator.spice
+.include ../spice/rufsar_adc.spice
+
 * supplies and references
 vdd vdd 0 {vdd}
 vrefsrc vrefpin 0 {vref}
@@ -15,41 +21,34 @@ ccm vcm 0 10n
 vinsrc vinput 0 {vcm}
 rip vinput vip 100
 rin vinput vin 100
+
+* Controller outputs with its dac_bridge's 200 ps edges; the comparator stays in reset as
+* the top-plate load
 vsample sample 0 0
-vtopvcm top_vcm 0 pwl(0 {vdd} 20n {vdd} 21n 0)
-xsampler vdd 0 vip vin vcm top_p top_n sample top_vcm rufsar_sampler
-
-* comparator in reset as the top-plate load
+vtopvcm top_vcm 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 vstrobe strobe 0 0
-xcomparator vdd 0 top_p top_n strobe dec decb rufsar_comparator
 
-xcdac top_p top_n
-+ bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
-+ bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0
-+ 0 rufsar_cdac
-
-xdrivers vdd 0 vref vcm
+* The converter's top level with its estimated wire loads
+xadc vdd 0 vref vcm vip vin sample top_vcm strobe
 + 0 0 0 0 0 0 hi_p3 0 0 0
 + lo_p9 0 0 0 0 0 lo_p3 0 0 0
 + hi_n9 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0
-+ bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
-+ bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0
-+ rufsar_drivers
++ dec decb rufsar_adc
 
 * Bit 9 leaves vcm at 40 ns as after decision b9 (p to ground, n to vref). Bit 3 p then
 * goes from vcm to vref, directly to ground and directly back to vref.
-vlo9 lo_p9 0 pwl(0 0 40n 0 41n {vdd})
-vhi9 hi_n9 0 pwl(0 0 40n 0 41n {vdd})
-vhi3 hi_p3 0 pwl(0 0 150n 0 151n {vdd} 200n {vdd} 201n 0 250n 0 251n {vdd})
-vlo3 lo_p3 0 pwl(0 0 200n 0 201n {vdd} 250n {vdd} 251n 0)
+vlo9 lo_p9 0 pwl(0 0 40n 0 40.2n {vdd})
+vhi9 hi_n9 0 pwl(0 0 40n 0 40.2n {vdd})
+vhi3 hi_p3 0 pwl(0 0 150n 0 150.2n {vdd} 200n {vdd} 200.2n 0 250n 0 250.2n {vdd})
+vlo3 lo_p3 0 pwl(0 0 200n 0 200.2n {vdd} 250n {vdd} 250.2n 0)
 
 .control
 tran 50p 300n
 
 let half = v(vdd)[0]/2
 set half = "$&half"
-let vd = v(top_p) - v(top_n)
+let vd = v(xadc.top_p) - v(xadc.top_n)
 meas tran t_edge when v(lo_p9)=$half rise=1
 meas tran vd_start find vd at=39n
 meas tran vd_final find vd at=140n

@@ -33,8 +33,8 @@ run or test that now covers it. No limit of the specification was eased for any 
      - At the kit's matching, zeroed, sign-flipped or doubled error codes still pass
        error_codes and the six-point linearity, so a broken calibration passes.
      - medium
-     - A skewed test copy of the array with two units of C9 a side on Vcm
-       (E_9 = -1 LSB, residues of -2 LSB a side), run at tt.
+     - A skewed test copy of the array, first with two units of C9 a side on Vcm and
+       now with 7, 2, 1 and 1 units of C9, C8, C7 and C6 (case 14), run at tt.
      - adc_skew with the rows skew_error_codes and skew_linearity, and the uncorrected
        linearity printed beside them. A planted fault that adds, instead of subtracting,
        half the higher codes in the recursion must fail skew_error_codes.
@@ -44,9 +44,9 @@ run or test that now covers it. No limit of the specification was eased for any 
      - medium
      - Every MSB's differential weight must stay below the lower steps plus 0.25 LSB,
        and the bottom-plate buses are shielded from the top plates in layout.
-     - Row msb_redundancy in every adc run, from the simulated netlist's capacitances
-       (case 11). A pytest case puts a positive coupling into the reference
-       computation. The array's extracted netlist comes with its layout (pending).
+     - Row msb_redundancy on the extracted array in the array's own configuration, at
+       its three corners (case 21). A pytest case puts a positive coupling into the
+       reference computation.
    * - 4
      - A reference from MIM values alone misses extracted coupling, so a correct
        circuit fails error_codes and a wrong one can pass.
@@ -113,4 +113,112 @@ run or test that now covers it. No limit of the specification was eased for any 
        error_codes and the six DC inputs.
      - medium
      - A row on the simulated netlist's capacitances.
-     - msb_redundancy: largest MSB excess at most 0.25 LSB, in every adc run.
+     - msb_redundancy: largest MSB excess at most 0.25 LSB, now from the extracted
+       array.
+   * - 12
+     - On floating top plates the comparator's trip point depended on its history. At
+       ff_hot, sample 1, bit 9's p and n sub-measurements saw trip points more than
+       1.35 mV apart, because the pair's wells sat on the tail, which swung by about
+       0.9 V at every strobe. E_9 came out -0.375 LSB against -0.058 from the
+       capacitances, and the corrected six points sat 1.9 LSB off the line.
+     - high
+     - The pair's wells sit on vdd, a reset nfet empties the tail, and the integrating
+       nodes and the latch tail are driven in both phases, so every decision starts
+       from one state. The tail switch keeps the pair's source near its well at
+       ss_cold.
+     - Row comparator_history (bench comparator_history: the array's capacitance
+       floating on the inputs, precharged through a kit switch and released, the first
+       decision after 344 ns of reset against decisions after a high and a low one), at
+       every corner with 5 samples. error_codes and dc_linearity at every corner. A
+       planted fault leaves out a reset nfet of an integrating node and must fail
+       comparator_history.
+   * - 13
+     - The latch foot nodes floated while the strobe rose and were pumped to 3.4 V in
+       the speed bench and 3.9 V in the whole-ADC run at ff_hot.
+     - high
+     - The latch is a double-tail second stage with the integrating nodes' pfets in
+       parallel with the cross-coupled pair and the cross-coupled nfets on a latch tail
+       that is driven in both phases. The NAND SR latch, whose stack nodes went 0.31 V
+       below ground, became a transmission-gate latch.
+     - Row comparator_excursion: the largest excursion of any comparator node beyond
+       the rails, at every corner.
+   * - 14
+     - skew_linearity could not fail: the skewed array's uncorrected six points were
+       0.95 LSB off the line, so a converter with its correction off passed.
+     - medium
+     - 7, 2, 1 and 1 units of C9, C8, C7 and C6 a side on Vcm (residues of -3, 0, 0
+       and -1 LSB).
+     - skew rows. One recorded run of adc_skew at tt with corr_en low missed
+       skew_linearity (design notes, skewed array).
+   * - 15
+     - The adc bench's figure assembly had no test, and six one-line slips passed all
+       tests.
+     - medium
+     - The assembly is split into functions for the conversions, the supply and the
+       residue, each with known-answer tests on a small log and supply file.
+     - pytest. Each of the six slips was applied to a copy of the bench module, and
+       each failed one test.
+   * - 16
+     - The block benches ran without the top level's estimated wire loads.
+     - medium
+     - Every block bench loads its block with the top level's loads, and the sampler
+       bench instantiates the top level itself.
+     - The rows of those benches.
+   * - 17
+     - sampler_device_voltage: the peak was the kick node against vss at the sampling
+       edge, and the bench drove sample with 1 ns edges where the controller gives
+       200 ps.
+     - low
+     - The bench drives sample and the strobe as the controller's bridge does. The
+       kick node's reason was written down in the pending list.
+     - sampler_device_voltage.
+   * - 18
+     - offset_after read the centre of one floored code, and the supply current summed
+       signed currents, so a sinking source subtracted.
+     - low
+     - The d_cosim shell prints each conversion's corrected value at 1/32 LSB, and the
+       bench averages each source's current and adds their magnitudes, each printed.
+     - pytest cases with a sinking vcm source and a shorted conversion whose code and
+       corrected value differ.
+   * - 19
+     - A strobe of the form strobe_enable & ~clk that runs in every cycle falls on the
+       sampling edge and leaves a kick on the top plates that grows with the input.
+     - high
+     - The controller raises strobe_enable at the sampling edge and drops it after the
+       last decision, so the nearest strobe edges are 31 ns after the sampling edge and
+       five cycles before it.
+     - comparator_history and the sampler bench, which strobe the comparator as a
+       conversion does.
+   * - 20
+     - model_agreement between a model that calibrates itself at K = 16 and transistors
+       at K = 1 would fail on a flipped decision.
+     - medium
+     - The model loads the transistor run's error codes and offset.
+     - model_agreement, pending with the model.
+   * - 21
+     - A met2 bus bare to the met4 top plate in every gap adds coupling that follows
+       route length, not unit count, and an LSB-side error is neither measured nor
+       corrected.
+     - medium
+     - met4 straps along rows only, buses on met1 along columns under a grounded met2
+       plane.
+     - The array's configuration: lsb_error_c3 to lsb_error_c0 and msb_redundancy from
+       the extracted capacitances, at its three corners, and a planted fault in the
+       shield that fails msb_redundancy.
+   * - 22
+     - Dropping every cw_* load with the drawn array removes wiring that no extraction
+       holds.
+     - low
+     - Only the loads inside the array went. The 15 fF top-plate runs and 2 fF of bus
+       run a side stay in the top level.
+     - The adc and sampler benches on the extracted array.
+   * - 23
+     - On a nominal array each sub-measurement's first decision sees under 0.05 mV, and
+       ngspice's time steps decided it.
+     - medium
+     - The output latch hands the controller dec low when the latch has not resolved by
+       the clock edge. The whole-ADC benches run at reltol 1e-4, since at the default
+       1e-3 a floating-input deck at the adc bench's settings decided 1 mV inputs wrongly
+       at ss_cold.
+     - One adc run at each corner with the maximum time step halved, recorded in the
+       design notes.

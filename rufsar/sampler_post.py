@@ -9,17 +9,28 @@ from rufsar.spectrum import Spectrum, read_samples
 SAMPLES = 128
 CYCLES = 63
 HELD_FILE = "sampler_held.txt"
+HELD_LAST_FILE = "sampler_held_last.txt"
 
 
-def measure(path):
+def spectrum_of(path):
     spectrum = Spectrum(read_samples(path, SAMPLES))
     if spectrum.fundamental != CYCLES:
-        raise ValueError(f"tone found in bin {spectrum.fundamental}, expected bin {CYCLES}")
+        raise ValueError(f"{path}: tone found in bin {spectrum.fundamental}, expected bin {CYCLES}")
+    return spectrum
+
+
+def measure(first_path, last_path):
+    """The samples as the first decision sees them, and as the last one does after ten strobes.
+    The row takes the worse of the two."""
+    first = spectrum_of(first_path)
+    last = spectrum_of(last_path)
     return {
-        "sfdr_db": spectrum.sfdr_db(),
-        "hd2_db": spectrum.harmonic_db(2),
-        "hd3_db": spectrum.harmonic_db(3),
-        "sndr_db": spectrum.sndr_db(),
+        "sfdr_db": min(first.sfdr_db(), last.sfdr_db()),
+        "sfdr_first_db": first.sfdr_db(),
+        "sfdr_last_db": last.sfdr_db(),
+        "hd2_db": first.harmonic_db(2),
+        "hd3_db": first.harmonic_db(3),
+        "sndr_db": first.sndr_db(),
     }
 
 
@@ -29,7 +40,7 @@ def main():
         print("sampler_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures = measure(Path(run_dir) / HELD_FILE)
+        figures = measure(Path(run_dir) / HELD_FILE, Path(run_dir) / HELD_LAST_FILE)
     except (OSError, ValueError) as error:
         print(f"sampler_post: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rufsar.sampler_post import CYCLES, HELD_FILE, SAMPLES
+from rufsar.sampler_post import CYCLES, HELD_FILE, HELD_LAST_FILE, SAMPLES
 from rufsar.spectrum import Spectrum, read_samples
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -114,6 +114,7 @@ def figures(stdout):
 
 def test_post_prints_sfdr(tmp_path):
     write_held(tmp_path / HELD_FILE, 0.6 * (tone(SAMPLES, CYCLES) + spur(SAMPLES, 61, -70.0)))
+    write_held(tmp_path / HELD_LAST_FILE, 0.6 * (tone(SAMPLES, CYCLES) + spur(SAMPLES, 61, -75.0)))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -150,6 +151,7 @@ def garble(path):
     ids=["missing", "empty", "127 samples", "garbled line", "tone in the wrong bin"],
 )
 def test_post_fails_on_bad_file(tmp_path, prepare):
+    write_held(tmp_path / HELD_LAST_FILE, tone(SAMPLES, CYCLES))
     prepare(tmp_path / HELD_FILE)
     result = run_post(tmp_path)
     assert result.returncode != 0
