@@ -37,35 +37,35 @@ was not simulated, and ``make crossed`` runs it.
 
 .. crossed table start
 
-======================  ==============  ==============  ==========================  =================  =====================================================================================
-Row                     Limit           Corner          Figure                      Status             Command
-======================  ==============  ==============  ==========================  =================  =====================================================================================
-sampler_sfdr            at least 66 dB  ss_hot          none                        failed, no figure  ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_hot``
-sampler_sfdr            at least 66 dB  ff_low_hot      none                        not run            ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_low_hot``
-sampler_sfdr            at least 66 dB  ff_cold         none                        failed, no figure  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_cold``
-sampler_sfdr            at least 66 dB  ss_cold_rc_low  83.25                       met                ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_cold_rc_low``
-sampler_sfdr            at least 66 dB  ff_hot_rc_high  none                        not run            ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_hot_rc_high``
-sampler_device_voltage  at most 1       ss_hot          none                        failed, no figure  ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_hot``
-sampler_device_voltage  at most 1       ff_low_hot      none                        not run            ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_low_hot``
-sampler_device_voltage  at most 1       ff_cold         none                        failed, no figure  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_cold``
-sampler_device_voltage  at most 1       ss_cold_rc_low  0.9867                      met                ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_cold_rc_low``
-sampler_device_voltage  at most 1       ff_hot_rc_high  none                        not run            ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_hot_rc_high``
-dac_settling            at most 25 ns   ss_hot          17.72                       met                ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ss_hot``
-dac_settling            at most 25 ns   ff_low_hot      11.14                       met                ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ff_low_hot``
-dac_settling            at most 25 ns   ff_cold         8.38                        met                ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ff_cold``
-dac_settling            at most 25 ns   ss_cold_rc_low  14.46                       met                ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ss_cold_rc_low``
-dac_settling            at most 25 ns   ff_hot_rc_high  6.164                       met                ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ff_hot_rc_high``
-comparator_decision     at most 10 ns   ss_hot          none                        not run            ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ss_hot``
-comparator_decision     at most 10 ns   ff_low_hot      none                        not run            ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ff_low_hot``
-comparator_decision     at most 10 ns   ff_cold         none                        not run            ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ff_cold``
-comparator_decision     at most 10 ns   ss_cold_rc_low  none                        not run            ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ss_cold_rc_low``
-comparator_decision     at most 10 ns   ff_hot_rc_high  none                        not run            ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ff_hot_rc_high``
-comparator_offset       at most 2.5 mV  ss_hot          none (sigma of 30 samples)  not run            ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ss_hot``
-comparator_offset       at most 2.5 mV  ff_low_hot      none (sigma of 30 samples)  not run            ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ff_low_hot``
-comparator_offset       at most 2.5 mV  ff_cold         none (sigma of 30 samples)  not run            ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ff_cold``
-comparator_offset       at most 2.5 mV  ss_cold_rc_low  none (sigma of 30 samples)  not run            ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ss_cold_rc_low``
-comparator_offset       at most 2.5 mV  ff_hot_rc_high  none (sigma of 30 samples)  not run            ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ff_hot_rc_high``
-======================  ==============  ==============  ==========================  =================  =====================================================================================
+======================  ==============  ==============  ======  =======  =====================================================================================
+Row                     Limit           Corner          Figure  Status   Command
+======================  ==============  ==============  ======  =======  =====================================================================================
+sampler_sfdr            at least 66 dB  ss_hot          82.87   met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_hot``
+sampler_sfdr            at least 66 dB  ff_low_hot      none    not run  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_low_hot``
+sampler_sfdr            at least 66 dB  ff_cold         83.28   met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_cold``
+sampler_sfdr            at least 66 dB  ss_cold_rc_low  83.25   met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_cold_rc_low``
+sampler_sfdr            at least 66 dB  ff_hot_rc_high  none    not run  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_hot_rc_high``
+sampler_device_voltage  at most 1       ss_hot          0.9855  met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_hot``
+sampler_device_voltage  at most 1       ff_low_hot      none    not run  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_low_hot``
+sampler_device_voltage  at most 1       ff_cold         0.9538  met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_cold``
+sampler_device_voltage  at most 1       ss_cold_rc_low  0.9867  met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_cold_rc_low``
+sampler_device_voltage  at most 1       ff_hot_rc_high  none    not run  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_hot_rc_high``
+dac_settling            at most 25 ns   ss_hot          17.72   met      ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ss_hot``
+dac_settling            at most 25 ns   ff_low_hot      11.14   met      ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ff_low_hot``
+dac_settling            at most 25 ns   ff_cold         8.38    met      ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ff_cold``
+dac_settling            at most 25 ns   ss_cold_rc_low  14.46   met      ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ss_cold_rc_low``
+dac_settling            at most 25 ns   ff_hot_rc_high  6.164   met      ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ff_hot_rc_high``
+comparator_decision     at most 10 ns   ss_hot          4.489   met      ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ss_hot``
+comparator_decision     at most 10 ns   ff_low_hot      3.368   met      ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ff_low_hot``
+comparator_decision     at most 10 ns   ff_cold         2.597   met      ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ff_cold``
+comparator_decision     at most 10 ns   ss_cold_rc_low  7.005   met      ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ss_cold_rc_low``
+comparator_decision     at most 10 ns   ff_hot_rc_high  2.524   met      ``signoff sim corners/rufsar_crossed.toml comparator_speed --corner ff_hot_rc_high``
+comparator_offset       at most 2.5 mV  ss_hot          none    not run  ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ss_hot``
+comparator_offset       at most 2.5 mV  ff_low_hot      none    not run  ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ff_low_hot``
+comparator_offset       at most 2.5 mV  ff_cold         none    not run  ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ff_cold``
+comparator_offset       at most 2.5 mV  ss_cold_rc_low  none    not run  ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ss_cold_rc_low``
+comparator_offset       at most 2.5 mV  ff_hot_rc_high  none    not run  ``signoff sim corners/rufsar_crossed.toml comparator_offset --corner ff_hot_rc_high``
+======================  ==============  ==============  ======  =======  =====================================================================================
 
 .. crossed table end
 
@@ -82,6 +82,16 @@ Bit 9's settling is slowest with slow devices and high capacitors. The drawn arr
 extraction adds bottom-plate capacitance, so the slowest crossing, ss_hot, reads 17.7 ns
 against 10.8 ns for the schematic array at ss_cold.
 
-The comparator runs used the comparator netlist as it stood in the work tree when they
-started (recorded with the runs in ``build/work_crossed/comparator_state.txt``), which was
-being redesigned at the time.
+The comparator was being redesigned while these runs were made. The comparator_speed runs
+and the sampler runs at ss_hot, ff_cold and ss_cold_rc_low used the comparator of the
+commit "Comparator that starts every decision from one state", unchanged in the work tree.
+The comparator_offset rows were not run (30 samples at five crossings would take over an
+hour), and neither were the sampler runs at ff_low_hot and ff_hot_rc_high. The sampler
+bench took 37 to 44 minutes a run at the crossings.
+
+Of the crossings, ss_hot is the one to run the whole converter at. Its bit-9 settling
+(17.7 ns) is the slowest of the crossings and nearly as slow as the locked ss_cold
+(18.1 ns on the extraction), and unlike ss_cold it holds the top plates at 85 C, where the
+off switches leak. No crossing bench measures that leakage over a conversion.
+ss_cold_rc_low has the slowest comparator (7.0 ns), but it differs from the locked ss_cold
+only in its passives, and the whole-ADC runs at ss_cold already cover most of it.

@@ -91,8 +91,8 @@ The strobes made the sampler bench ten times slower.
    transistors. Device bypass (``bypass=1``) halves the time of a point and left the
    device-voltage peaks within 1e-5, and reltol 5e-4 with gear integration saved only
    a further 12 % while reading the peaks 0.3 % low, so we kept reltol 2e-4. A run still
-   takes 25 to 30 minutes on a loaded core, and the first runs hit the bench's 20-minute
-   limit.
+   takes 31 to 44 minutes on a loaded core (ff_cold is the slowest), and the first runs hit
+   the bench's 20-minute limit.
 
 Comparator
 ----------
@@ -217,7 +217,26 @@ The comparator seemed to remember its last decision, and ss_cold read 6 LSB of I
    bench now runs at trtol = 1, which doubles its run time. A rerun of the ss_cold deck
    then put the uncorrected codes 0.94 LSB off the line.
 
-A whole-ADC run still takes about 9 minutes at tt on one core.
+Corrected codes sat 1.9 LSB off the line at ff_hot, sample 1.
+   We first put this down to the K = 1 quantization of the error codes. That moves E_9
+   by at most 0.125 LSB, and E_9 read -0.375 LSB against -0.058 from the capacitances.
+   The cause was the comparator's history on floating top plates (see the comparator's
+   notes). With the new comparator the same corner reads 0.70 LSB nominal.
+
+Whole-ADC runs decided inputs of 0.5 to 2.2 mV wrongly at ss_cold.
+   With the new comparator a nominal ss_cold run read 1.79 LSB of linearity and error
+   codes 0.56 LSB off. Saving the top plates, dec and the latch outputs showed decisions
+   against inputs of -0.9 to -2.3 mV, each taken with 1 to 2 ns steps through the latch's
+   regeneration. The integrating nodes ramp by about 1 V while their difference carries
+   the decision, and ngspice's default reltol of 1e-3 lets each node wander by about
+   1 mV. A floating-input deck at the adc bench's settings (trtol = 1, 5 ns largest step)
+   decided two of eight inputs of 0.1 to 3 mV wrongly at ss_cold, none at reltol 2e-4 or
+   1e-4, and four with Gear integration. The whole-ADC benches now run at reltol 1e-4.
+   Nominal runs at each corner then gave the same codes with the largest step at 5 ns and
+   at 2.5 ns (linearity 0.476, 0.371 and 0.705 LSB and error codes within 0.159, 0.201
+   and 0.222 LSB at tt, ss_cold and ff_hot, in both runs of each corner).
+
+A whole-ADC run takes 22 to 26 minutes on a loaded machine.
    We profiled before changing anything. With ``top -H`` on a run at tt (old comparator,
    skewed array) the Icarus co-simulation thread used 1.1 s of CPU over 8 min 45 s, so
    ngspice's own device evaluation is the cost and Verilator's d_cosim would gain little
@@ -227,42 +246,38 @@ A whole-ADC run still takes about 9 minutes at tt on one core.
    1 min 49 s with the default solver under the same load), Gear integration (2 min 30 s,
    4,943 points) and a 5 ns print step in place of 1 ns (1 min 07 s against 1 min 30 s,
    the same 3,850 points). Each of them flipped the last decision of the offset
-   conversion, whose input is zero, so offset_32 read +7 instead of -7 (0.44 LSB on
-   offset_after, nothing on the linearity or the error codes). None of them was taken,
-   because none is shown not to move a figure, and the run-time budget of 6 minutes at
-   ss_cold is not met.
+   conversion, whose input is zero, so none was taken. The tighter reltol that the
+   decisions need then made every whole-ADC run about 2.5 times longer: 22 to 26 minutes
+   at each corner with eight runs sharing the eight cores, against the budget of
+   6 minutes at ss_cold on one thread. The budget is not met, and CI runs longer than it
+   aims at.
+
+The first skewed array could not fail skew_linearity.
+   With two units of C9 a side on Vcm the uncorrected six points sat 0.95 LSB off the
+   line, so a converter with its correction off passed the 1.5 LSB row. The test copy
+   now ties 7, 2, 1 and 1 units of C9, C8, C7 and C6 a side to Vcm. At tt its uncorrected
+   six points sit 2.4 LSB off the line and the corrected ones 0.98 LSB, with codes within
+   0.24 LSB (old comparator). A recorded run with corr_en low (``signoff sim
+   signoff/rufsar.toml adc_skew --corner tt -D corr_en=0``, new comparator, reltol 1e-3)
+   missed skew_linearity at 3.2 LSB.
 
 Open items
 ----------
 
-Corrected codes miss the six-point line by 1.9 LSB at ff_hot in one mismatch sample.
-   The transistor benches calibrate at K = 1, because a noiseless transient would only
-   repeat the same decisions. Each sub-measurement then carries up to 0.25 LSB of
-   quantization, the top-down recursion passes half of each error to the bits below, and
-   the error codes come out within 0.4 LSB of the netlist's (error_codes is met). The
-   correction adds those errors with opposite signs to codes on either side of an MSB
-   transition, so the corrected codes (1.9 LSB) can sit further from the line than the
-   uncorrected ones (0.94 LSB). In silicon the comparator's noise dithers the repeats at
-   K = 16. The row dc_linearity stays on the pending list with this figure.
+C_top is over its budget on the extracted array.
+   The sampler bench measures 192.6 fF at ff_hot and 195.5 fF at ss_cold on each top
+   plate besides the array, against the plan's 150 fF, because the extraction adds about
+   58 fF a side to vss and the substrate. g falls to 0.84 at ff_hot and the full scale to
+   1.01 V, against 0.87 in the plan's budget. The sampler bench sets its tone against the
+   full scale it measures. The adc bench still places its DC points at 90 % of a full
+   scale estimated with 150 fF (0.94 V at ff_hot), which stays inside the measured one,
+   so no row misses, but the comparator's noise is now a larger share of an LSB.
 
 The DAC gain falls with the input amplitude.
    g is 0.9647 near midscale and 0.9596 at +-0.97 V differential at ss_cold, worth up to
    0.8 LSB of bow. The comparator's input capacitance in reset moves from 33 fF at
    0.15 V to 43 fF at 1.05 V, and each sampler switch's from 8.3 fF to 6.6 fF. The
    model will take this charge from a block run at each corner.
-
-Whole-ADC runs decide inputs of 0.5 to 2.2 mV wrongly at ss_cold.
-   A nominal ss_cold run of the adc bench with 4/1 um pull-ups gave error codes up to
-   0.51 LSB off (E_4 +0.53, E_5 -0.41, E_8 +0.44 LSB against under 0.07). Saving the top
-   plates, dec and the latch outputs showed decisions against inputs of -0.9 to -2.3 mV,
-   each made with 1 to 2 ns time steps through the latch's regeneration, during which the
-   two outputs swapped order from one step to the next. The comparator_history deck
-   reproduces it with the adc bench's settings (trtol = 1, 5 ns maximum step): of 24
-   decisions at 0.1 to 3 mV, one came out wrong with 4/1 um pull-ups and six with the
-   present 8/0.5 um ones (two at a 2.5 ns step), and none at a 100 ps step. With the
-   present pull-ups the nominal ss_cold adc run reads 1.79 LSB of linearity, 1.48 LSB
-   uncorrected and error codes 0.56 LSB off, so the whole-ADC figures at ss_cold hang on
-   the adc bench's time step. The block rows are taken at 25 to 100 ps steps.
 
 Unit array
 ----------
