@@ -95,3 +95,9 @@ Of the crossings, ss_hot is the one to run the whole converter at. Its bit-9 set
 off switches leak. No crossing bench measures that leakage over a conversion.
 ss_cold_rc_low has the slowest comparator (7.0 ns), but it differs from the locked ss_cold
 only in its passives, and the whole-ADC runs at ss_cold already cover most of it.
+
+The whole converter was then run once at ss_hot, nominal, on the extracted array
+(``signoff sim corners/rufsar_crossed.toml adc --corner ss_hot --samples 0``). Its corrected
+six points sit 0.971 LSB off the best-fit line (limit 1.5 LSB) and 0.186 LSB uncorrected,
+the error codes are within 0.222 LSB of the capacitances (limit 0.5 LSB), and the offset
+reads 0.25 LSB before calibration and 0 after. The supply and references draw 10.7 uA.
