@@ -41,15 +41,15 @@ was not simulated, and ``make crossed`` runs it.
 Row                     Limit           Corner          Figure  Status   Command
 ======================  ==============  ==============  ======  =======  =====================================================================================
 sampler_sfdr            at least 66 dB  ss_hot          82.87   met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_hot``
-sampler_sfdr            at least 66 dB  ff_low_hot      none    not run  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_low_hot``
+sampler_sfdr            at least 66 dB  ff_low_hot      79.57   met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_low_hot``
 sampler_sfdr            at least 66 dB  ff_cold         83.28   met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_cold``
 sampler_sfdr            at least 66 dB  ss_cold_rc_low  83.25   met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_cold_rc_low``
-sampler_sfdr            at least 66 dB  ff_hot_rc_high  none    not run  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_hot_rc_high``
+sampler_sfdr            at least 66 dB  ff_hot_rc_high  82.66   met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_hot_rc_high``
 sampler_device_voltage  at most 1       ss_hot          0.9855  met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_hot``
-sampler_device_voltage  at most 1       ff_low_hot      none    not run  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_low_hot``
+sampler_device_voltage  at most 1       ff_low_hot      0.9748  met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_low_hot``
 sampler_device_voltage  at most 1       ff_cold         0.9538  met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_cold``
 sampler_device_voltage  at most 1       ss_cold_rc_low  0.9867  met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ss_cold_rc_low``
-sampler_device_voltage  at most 1       ff_hot_rc_high  none    not run  ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_hot_rc_high``
+sampler_device_voltage  at most 1       ff_hot_rc_high  0.97    met      ``signoff sim corners/rufsar_crossed.toml sampler --corner ff_hot_rc_high``
 dac_settling            at most 25 ns   ss_hot          17.72   met      ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ss_hot``
 dac_settling            at most 25 ns   ff_low_hot      11.14   met      ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ff_low_hot``
 dac_settling            at most 25 ns   ff_cold         8.38    met      ``signoff sim corners/rufsar_crossed.toml dac_settling --corner ff_cold``
@@ -85,9 +85,11 @@ against 10.8 ns for the schematic array at ss_cold.
 The comparator was being redesigned while these runs were made. The comparator_speed runs
 and the sampler runs at ss_hot, ff_cold and ss_cold_rc_low used the comparator of the
 commit "Comparator that starts every decision from one state", unchanged in the work tree.
-The comparator_offset rows were not run (30 samples at five crossings would take over an
-hour), and neither were the sampler runs at ff_low_hot and ff_hot_rc_high. The sampler
-bench took 37 to 44 minutes a run at the crossings.
+The sampler runs at ff_low_hot and ff_hot_rc_high came later, with the same comparator.
+The comparator_offset rows were not run, because 30 samples at five crossings would take
+over an hour. The sampler bench took 37 to 45 minutes a run at the crossings. The lowest
+SFDR of the crossings is 79.6 dB at ff_low_hot, where the fast switch at the low supply
+has the least overdrive left after its own threshold (81.3 dB on the first read sample).
 
 Of the crossings, ss_hot is the one to run the whole converter at. Its bit-9 settling
 (17.7 ns) is the slowest of the crossings and nearly as slow as the locked ss_cold
