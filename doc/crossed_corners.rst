@@ -88,8 +88,9 @@ commit "Comparator that starts every decision from one state", unchanged in the 
 The sampler runs at ff_low_hot and ff_hot_rc_high came later, with the same comparator.
 The comparator_offset rows were not run, because 30 samples at five crossings would take
 over an hour. The sampler bench took 37 to 45 minutes a run at the crossings. The lowest
-SFDR of the crossings is 79.6 dB at ff_low_hot, where the fast switch at the low supply
-has the least overdrive left after its own threshold (81.3 dB on the first read sample).
+SFDR of the crossings is 79.6 dB at ff_low_hot (81.3 dB on the samples read before the
+first decision), 13.6 dB above the limit. Its waveforms were not read, so we give no cause
+for the 3 dB it lies below the other crossings.
 
 Of the crossings, ss_hot is the one to run the whole converter at. Its bit-9 settling
 (17.7 ns) is the slowest of the crossings and nearly as slow as the locked ss_cold
