@@ -169,9 +169,11 @@ run or test that now covers it. No limit of the specification was eased for any 
        edge, and the bench drove sample with 1 ns edges where the controller gives
        200 ps.
      - low
-     - The bench drives sample and the strobe as the controller's bridge does. The
-       kick node's reason was written down in the pending list.
-     - sampler_device_voltage.
+     - The bench drives sample and the strobe as the controller's bridge does. Every
+       clock buffer of the sampler and its bootstrap run between inner rails about
+       0.1 V inside vss and vdd, made by a MOS divider, so the overshoot of an inverter
+       past its rail no longer puts more than vdd across a device.
+     - sampler_device_voltage, at every corner and at the five crossed corners.
    * - 18
      - offset_after read the centre of one floored code, and the supply current summed
        signed currents, so a sinking source subtracted.
