@@ -249,8 +249,10 @@ A whole-ADC run takes 22 to 26 minutes on a loaded machine.
    conversion, whose input is zero, so none was taken. The tighter reltol that the
    decisions need then made every whole-ADC run about 2.5 times longer: 22 to 26 minutes
    at each corner with eight runs sharing the eight cores, against the budget of
-   6 minutes at ss_cold on one thread. The budget is not met, and CI runs longer than it
-   aims at.
+   6 minutes at ss_cold on one thread. In the clean-clone CI run the adc runs took 24 to
+   30 minutes, the K = 16 residue run 42.5 minutes and the sampler 42 to 43 minutes, and
+   the whole of CI 1 hour 48 minutes. The budgets of 6 and 10 minutes and CI's aim of
+   45 minutes are not met.
 
 The first skewed array could not fail skew_linearity.
    With two units of C9 a side on Vcm the uncorrected six points sat 0.95 LSB off the

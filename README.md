@@ -7,13 +7,15 @@ MSB capacitors in the digital domain. After reset the LSB side of the same array
 each MSB capacitor's error (there is no calibration DAC), and an adder corrects every
 conversion with those codes and subtracts the measured offset. The method is the one of
 "Digital-domain self-calibration of capacitor mismatch for SAR ADC without additional
-calibration DAC" (Sections 2 and 3), applied to M = 6 and L = 3.
+calibration DAC" (Sections 2 and 3), applied to M = 6 and L = 3. The unit array is drawn
+common-centroid by a klayout.db script, and every bench that includes it simulates Magic's
+extraction of it.
 
 ```
           vip ─┬─[ bootstrapped switch ]──┬── top_p ───────────────┐
                │                          │  512-unit MIM array p  │──┐
           vcm ─┼─[ top-plate Vcm switches ]┤                        │  │ inp
-               │                          │  512-unit MIM array n  │  ├──[ double-tail preamp ]─[ latch ]─[ SR ]── dec
+               │                          │  512-unit MIM array n  │  ├──[ double-tail preamp ]─[ latch ]─[ hold ]─ dec
           vin ─┴─[ bootstrapped switch ]──┴── top_n ───────────────┘  │ inn
                                             bot_p[9:0], bot_n[9:0]      │
    vref, vcm, vss ──[ 20 three-level bottom-plate drivers ]───────────┘
@@ -23,91 +25,150 @@ calibration DAC" (Sections 2 and 3), applied to M = 6 and L = 3.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/rufsar.toml`, made by
-`.ci/run` in a clean clone started on 2026-12-19, on this commit's circuits, benches and
-controller. Its verdict was SIGNOFF OPEN, and the whole of `.ci/run` took 47 minutes
-28 seconds on 8 cores, over the 30 minutes that CI aims at. All four analog blocks are
-simulated from their SPICE netlists with the estimated wire loads of the top level
-(schematic); nothing is from an extracted layout or from the model yet. Mismatch rows use
-the kit's fixed-seed samples. Rows marked pending are in `signoff/pending` with their
-reasons.
+Every figure below comes from one whole run of `.ci/run` in a clean clone with an empty
+HOME, started on 2026-12-20 at commit 1fd1114, whose circuits, benches and controller are
+those of this commit. Its verdicts were SIGNOFF OPEN for `signoff/rufsar.toml` and
+SIGNOFF PASS for `signoff/rufsar_cdac.toml`, and the whole of `.ci/run` took 1 hour 48 minutes on
+8 cores, over the 45 minutes that CI aims at (the run times are below). The sampler,
+drivers and comparator are simulated from their SPICE netlists with the top level's
+estimated wire loads, and every bench that instantiates the array simulates Magic's
+extraction of it. signoff calls such a run schematic, since not every block in it is
+drawn. Mismatch rows use the kit's fixed-seed samples. Rows marked pending are in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Result | Where (worst) | From | Status |
 |---|---|---|---|---|---|
-| whole ADC on transistors at typical: corrected codes of six DC inputs from the best-fit line | max 1.5 LSB | 1.25 LSB | tt | schematic | met |
-| whole ADC on transistors at every corner: corrected codes of six DC inputs from the best-fit line | max 1.5 LSB | 1.36 LSB (0.81 to 1.36) | ff_hot | schematic | met |
-| error codes against the errors computed from the simulated netlist's capacitances | max 0.5 LSB | 0.374 LSB (0.0212 to 0.374) | ff_hot sample 1 | schematic | met |
-| corrected codes of six DC inputs from the best-fit line, after the same run's calibration | max 1.5 LSB | 1.9 LSB (0.724 to 1.9) | ff_hot sample 1 | schematic | missed, pending |
-| ADC offset before calibration (reported) | reported | -0.25 LSB (-1.25 to -0.25) | tt sample 1 | schematic | measured (stretch) |
-| ADC offset after calibration (reported) | reported | 0.5 LSB | tt sample 1 | schematic | measured (stretch) |
-| analog supply plus reference current, converting at 1 MS/s | max 80 uA | 5.75 uA | tt | schematic | met |
-| comparator input offset sigma before calibration | max 2.5 mV | 1.6 mV | tt, sigma of 30 samples | schematic | met |
-| input-referred noise at 85 C, estimated from .noise at mid-integration | max 0.6 mV rms | 0.141 mV rms (0.136 to 0.141) | ss_cold temp=85 | schematic | met |
-| input-referred noise at 85 C, stretch | max 0.4 mV rms | 0.141 mV rms (0.136 to 0.141) | ss_cold temp=85 | schematic | met (stretch) |
-| full-scale tone near Nyquist, 128 coherent samples | min 66 dB | 79.8 dB (79.8 to 80.8) | ff_hot | schematic | met |
-| calibrated SNDR, -1 dBFS near Nyquist, worst of 20 mismatch seeds at the kit's MIM matching (model) | min 56 dB | no figure |  | not built | pending, part not built |
-| calibrated SNDR with a 3% unit-capacitor sigma, worst of 20 seeds (model) | min 56 dB | no figure |  | not built | not built (stretch, gates nothing) |
-| model against transistors on the corrected codes of the same inputs | max 1 LSB | no figure |  | not built | pending, part not built |
+| whole ADC on transistors at typical: corrected codes of six DC inputs from the best-fit line | max 1.5 LSB | 0.476 LSB | tt | extracted array | met |
+| whole ADC on transistors at every corner: corrected codes of six DC inputs from the best-fit line | max 1.5 LSB | 0.705 LSB (0.371 to 0.705) | ff_hot | extracted array | met |
+| error codes against the errors computed from the simulated netlist's capacitances | max 0.5 LSB | 0.323 LSB (0.035 to 0.323) | ss_cold sample 3 | extracted array | met |
+| corrected codes of six DC inputs from the best-fit line, after the same run's calibration | max 1.5 LSB | 0.59 LSB (0 to 0.59, where six codes lie on an exact line) | tt sample 2 | extracted array | met |
+| ADC offset before calibration (reported) | reported | -0.75 LSB (-2.25 to 0.75) | tt sample 1 | extracted array | reported (stretch) |
+| ADC offset after calibration (reported) | reported | 0 LSB | tt sample 1 | extracted array | reported (stretch) |
+| analog supply plus reference current, converting at 1 MS/s | max 80 uA | 12.1 uA | tt | extracted array | met |
+| comparator input offset sigma before calibration | max 2.5 mV | 1.91 mV | tt, sigma of 30 samples | schematic | met |
+| input-referred noise at 85 C, estimated from .noise at mid-integration | max 0.6 mV rms | 0.133 mV rms (0.13 to 0.133) | tt temp=85 | schematic | met |
+| input-referred noise at 85 C, stretch | max 0.4 mV rms | 0.133 mV rms (0.13 to 0.133) | tt temp=85 | schematic | met (stretch) |
+| full-scale tone near Nyquist, 128 coherent samples | min 66 dB | 83 dB (83 to 83.3) | tt | extracted array | met |
+| calibrated SNDR, -1 dBFS near Nyquist, worst of 20 mismatch seeds at the kit's MIM matching (model) | min 56 dB | no figure |  | model, not built | pending, part not built |
+| calibrated SNDR with a 3% unit-capacitor sigma, worst of 20 seeds (model) | min 56 dB | no figure |  | model, not built | not built (stretch, gates nothing) |
+| model against transistors on the corrected codes of the same inputs | max 1 LSB | no figure |  | model, not built | pending, part not built |
 | self-checking controller bench around the model | max 0 | no figure |  | not built | pending, part not built |
 | outputs that are unknown after reset in Icarus | max 0 | no figure |  | not built | pending, part not built |
 | routing violations after the stock sky130hd flow | max 0 | no figure |  | not built | pending, part not built |
 | worst setup slack at the slow and fast corners with a 5% derate | min 0 ns | no figure |  | not built | pending, part not built |
 | worst hold slack at the slow and fast corners with a 5% derate | min 0 ns | no figure |  | not built | pending, part not built |
 | logic power at 1 MS/s from the flow (reported) | reported | no figure |  | not built | not built (stretch, gates nothing) |
-| error codes of the skewed test array against its capacitances | max 0.5 LSB | 0.219 LSB | tt | schematic | met |
-| corrected codes of six DC inputs on the skewed test array | max 1.5 LSB | 0.819 LSB | tt | schematic | met |
-| uncorrected codes of six DC inputs on the skewed test array (reported) | reported | 0.952 LSB | tt | schematic | measured (stretch) |
-| bit 9's error code at K = 16 against the netlist's capacitances, inputs at the rails and reversed between p and n | max 0.5 LSB | 0.125 LSB | ff_hot | schematic | met |
-| largest excess of an MSB's differential step over all lower steps plus C0's half step and the last half LSB, from the netlist's capacitances | max 0.25 LSB | 0 LSB (under 1e-12 in every nominal run) | tt | schematic | met |
-| bit 9's 256-LSB step settled to 0.1 LSB at the comparator inputs | max 25 ns | 10.8 ns (1.57 to 10.8) | ss_cold | schematic | met |
-| strobe to a held decision at 0.6 mV differential input | max 10 ns | 5.61 ns (1.62 to 5.61) | ss_cold | schematic | met |
-| shift of the trip point between a forced high and a forced low earlier decision | max 0.2 mV | 0.00975 mV (0.0025 to 0.00975) | tt sample 5 | schematic | met |
-| largest Vgs, Vgd or Vds of any sampler device over the run, as a share of vdd | max 1 | 1.03 (1.01 to 1.03) | ss_cold | schematic | missed, pending |
+| error codes of the skewed test array against its capacitances | max 0.5 LSB | 0.238 LSB | tt | skewed test array (schematic) | met |
+| corrected codes of six DC inputs on the skewed test array | max 1.5 LSB | 0.448 LSB | tt | skewed test array (schematic) | met |
+| uncorrected codes of six DC inputs on the skewed test array (reported) | reported | 2.97 LSB | tt | skewed test array (schematic) | reported (stretch) |
+| bit 9's error code at K = 16 against the netlist's capacitances, inputs at the rails and reversed between p and n | max 0.5 LSB | 0.0317 LSB | ff_hot | extracted array | met |
+| bit 9's 256-LSB step settled to 0.1 LSB at the comparator inputs | max 25 ns | 18.1 ns (5.35 to 18.1) | ss_cold | extracted array | met |
+| strobe to a held decision at 0.6 mV differential input | max 10 ns | 7.01 ns (2.52 to 7.01) | ss_cold | extracted array | met |
+| largest shift of the trip point on floating top plates between the first decision after 344 ns of reset, a decision after a high one and a decision after a low one | max 0.2 mV | 0.0218 mV (0.00182 to 0.0218) | tt sample 5 | extracted array | met |
+| largest excursion of any comparator node below vss or above vdd | max 0.3 V | 0.165 V (0.146 to 0.165) | ff_hot | extracted array | met |
+| largest Vgs, Vgd or Vds of any sampler device over the run, as a share of vdd | max 1 | 0.987 (0.969 to 0.987) | ss_cold | extracted array | met |
 
-In the same run one whole-ADC run at ss_cold took 10 minutes 43 seconds and one sampler
-run at ss_cold 6 minutes 12 seconds of wall time, each on one core beside the other runs of
-the sign-off. The K = 16 residue run at ff_hot took 19 minutes 32 seconds.
+The array's own configuration (`signoff/rufsar_cdac.toml`) passed Magic's and KLayout's DRC
+with no error, LVS, and the extraction, and its rows on the extracted array, nominal at
+the three corners:
+
+| Row | Limit | Result | Where (worst) | Status |
+|---|---|---|---|---|
+| largest excess of an MSB's differential step over the lower steps plus C0's half step | max 0.25 LSB | 0.122 LSB (0.0724 to 0.122) | ff_hot | met |
+| error of C3 against its 4 units | max 0.1 LSB | 0.0098 LSB | ff_hot | met |
+| error of C2 against its 2 units | max 0.1 LSB | 0.0035 LSB | ff_hot | met |
+| error of C1 against its unit | max 0.1 LSB | 0.00016 LSB | ff_hot | met |
+| error of C0 against its unit | max 0.1 LSB | 0.0015 LSB | ff_hot | met |
+| MIM devices in the extraction, one a unit | exactly 1024 | 1024 | tt | met |
+
+The array is 9,826 um2. All three planted faults were caught: the calibration's recursion
+sign (skew_error_codes), a reset nfet left out of the comparator (comparator_history), and
+a shield opening that runs down its column in the layout script (msb_redundancy).
+
+One row changed after that run, without any change to a circuit or bench.
+comparator_history now takes its five samples at every corner (the run above took them at
+tt and the nominal case at ss_cold and ff_hot). A `signoff sim` of that bench alone, with
+15 samples on the same comparator, gave at most 0.0374 mV (ff_hot, sample 1).
+
+The whole converter was also run nominal at each corner with the largest time step halved
+(`-D max_step=2.5n`), and gave the same codes as at 5 ns (design notes). At the crossed
+corner ss_hot it read 0.971 LSB of linearity and error codes within 0.222 LSB
+(`doc/crossed_corners.rst`).
+
+### Run times
+
+Wall time of each run in that CI run, from its deck to its last log, with up to eight
+runs sharing the eight cores:
+
+| Bench | Runs | Shortest | Longest |
+|---|---|---|---|
+| `adc` | 12 | 24 min 18 s (tt) | 30 min 1 s (ss_cold sample 3) |
+| `adc_skew` | 1 | 25 min 45 s (tt) | 25 min 45 s (tt) |
+| `adc_residue` | 1 | 42 min 31 s (ff_hot) | 42 min 31 s (ff_hot) |
+| `sampler` | 3 | 41 min 37 s (ss_cold) | 43 min 7 s (ff_hot) |
+| `dac_settling` | 3 | 1 min 37 s (ff_hot) | 1 min 45 s (ss_cold) |
+| `comparator_history` | 8 | 1 min 10 s (tt sample 2) | 1 min 54 s (tt) |
+| `comparator_offset` | 30 | 7 s | 15 s |
+| `comparator_speed` | 3 | 8 s | 11 s |
+| `comparator_noise` | 3 | 2 s | 4 s |
+
+The whole-ADC runs take about 2.5 times as long as in the first circuit, because they run
+at reltol 1e-4 (see the notes below), and the sampler bench about 6 times as long, because
+it now strobes the comparator in every conversion. The budgets of 6 minutes for a
+whole-ADC run at ss_cold and 10 minutes for the residue run are not met.
+
 
 ## Benches
 
 | Bench | What it runs |
 |---|---|
 | `adc` | the whole converter on transistors with the controller in d_cosim: reset, error-code phase at K = 1, a shorted-input conversion and six DC inputs over +-90 % of full scale; reference errors from every capacitance between the bottom and top nets of the simulated netlist |
-| `adc_skew` | the same at tt on a test copy of the array with two units of C9 a side on Vcm |
+| `adc_skew` | the same at tt on a test copy of the array with 7, 2, 1 and 1 units of C9, C8, C7 and C6 a side on Vcm |
 | `adc_residue` | the offset conversions and bit 9's sub-measurements at K = 16 at ff_hot, with the inputs at the rails and reversed between p and n |
-| `sampler` | the sampler loaded by the array, the drivers and the comparator, a full-scale tone near Nyquist, 128 coherent samples |
-| `comparator_offset`, `comparator_noise`, `comparator_speed`, `comparator_memory` | the comparator with the array's capacitance on its inputs |
+| `sampler` | the top level with the drivers at Vcm, sample and the strobe driven as the controller does, a full-scale tone near Nyquist, 128 coherent samples |
+| `comparator_history` | the comparator on the array's floating top plates, precharged through a kit switch and released: trip point of the first decision after 344 ns of reset and after a high and a low decision, and every node's excursion beyond the rails |
+| `comparator_offset`, `comparator_noise`, `comparator_speed` | the comparator with the array's capacitance and the top-plate wiring on its inputs |
 | `dac_settling` | bit 9's 256-LSB step through the drivers, the array and the top-plate loads |
+| `array` (configuration `rufsar_cdac`) | the extracted array alone: MSB excess over the lower steps, the error of C3 to C0, and the count of MIM devices |
+
+`make crossed` runs each block's shortest bench at five crossed corners outside CI and
+writes the table in `doc/crossed_corners.rst`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the controller and runs the whole-ADC bench at the typical corner |
-| `make test` | builds from source, runs the pytest suite, then `signoff run signoff/rufsar.toml` whole |
+| `make sim` | builds the controller and the array's layout and runs the whole-ADC bench at the typical corner |
+| `make layout` | draws the unit array into `build/rufsar_cdac.gds` |
+| `make crossed` | runs the crossed-corner benches and writes their table |
+| `make test` | builds from source, runs the pytest suite, then `signoff run` whole on each configuration in `signoff/` |
 
-CI runs `.ci/run`, which installs pytest and numpy, runs `make test`, prints
-`signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
+CI runs `.ci/run`, which installs pytest and numpy (and KLayout's Python module where the
+machine's Python lacks it), runs `make test`, prints `signoff/pending` and fails unless
+each configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog (its `ivlng` shim), Icarus
-Verilog 13, GNU make, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`,
-and `signoff`, the sign-off command installed on the machine. signoff judges every row of
-the specification from the project's benches. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
-in `signoff/pending`.
+Verilog 13, GNU make, Python 3 with numpy and pytest, KLayout with its Python module
+(`$PYTHON_EXE`), Magic and netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the machine. signoff judges every row of the specification
+from the project's benches and checks the drawn array's DRC, LVS and extraction. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure is on the pending list in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | the four analog blocks (sampler, unit array, drivers, comparator) and the top level `rufsar_adc.spice` with the estimated wire loads |
+| `layout/` | the klayout.db script that draws the unit array |
 | `rtl/` | the controller, `rufsar_ctrl.sv` |
 | `tb/` | the controller's d_cosim shell |
 | `benches/` | ngspice decks and the skewed test copy of the array |
 | `rufsar/` | bench runners and measurements in Python |
-| `signoff/` | `rufsar.toml`, the copy of the locked limits, and the pending list |
-| `tests/` | pytest, with own inputs in `tests/cases/` |
-| `doc/` | design review table and design notes |
+| `signoff/` | `rufsar.toml` and `rufsar_cdac.toml`, the copies of the locked limits, and the pending list |
+| `corners/` | the crossed-corner configuration and its table writer, outside CI |
+| `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes, crossed corners and the array's picture |
 
 ## Notes on the figures
 
@@ -117,9 +178,12 @@ preamplifier's mid-integration operating point and integrates the input-referred
 up to the bandwidth set by the integration time.
 
 The whole-ADC benches run the calibration at K = 1, because the repeats would only return
-the same decisions in a noiseless transient. The supply current is averaged over the six
-DC conversions after calibration, at 1 MS/s, and counts vdd, vref and vcm. Logic power is
-not in it.
+the same decisions in a noiseless transient. They run at reltol 1e-4, since at the default
+the comparator's near-zero decisions followed ngspice's time steps, and their codes were
+shown unchanged with the largest time step halved at each corner. The supply current is
+averaged over the six DC conversions after calibration, at 1 MS/s, as the sum of the
+magnitudes of the mean currents of vdd, vref and vcm, each printed. Logic power is not in
+it.
 
 No block has a feedback amplifier or a self-biased circuit. The comparator is dynamic, and
 Vref and Vcm come from outside, so no stability or start-up row applies.
