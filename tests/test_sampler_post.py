@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rufsar.sampler_post import CYCLES, HELD_FILE, HELD_LAST_FILE, SAMPLES
-from test_spectrum import figures, garble, run_post, spur, tone, write_held
+from test_spectrum import figures, run_post, spur, tone, write_held
 
 
 def write_pair(folder, first_dbc, last_dbc):
@@ -29,21 +29,3 @@ def test_second_harmonic_of_first_record(tmp_path):
     values = figures(run_post(tmp_path).stdout)
     assert values["hd2_db"] == pytest.approx(-68.0, abs=0.1)
     assert values["sfdr_db"] == pytest.approx(68.0, abs=0.1)
-
-
-@pytest.mark.parametrize(
-    "prepare",
-    [
-        lambda path: None,
-        lambda path: write_held(path, tone(SAMPLES - 1, CYCLES)),
-        lambda path: (write_held(path, tone(SAMPLES, CYCLES)), garble(path)),
-        lambda path: write_held(path, tone(SAMPLES, 5)),
-    ],
-    ids=["missing", "127 samples", "garbled line", "tone in the wrong bin"],
-)
-def test_post_fails_on_bad_last_record(tmp_path, prepare):
-    write_held(tmp_path / HELD_FILE, tone(SAMPLES, CYCLES))
-    prepare(tmp_path / HELD_LAST_FILE)
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "sfdr_db" not in result.stdout

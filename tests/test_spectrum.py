@@ -150,9 +150,11 @@ def garble(path):
     ],
     ids=["missing", "empty", "127 samples", "garbled line", "tone in the wrong bin"],
 )
-def test_post_fails_on_bad_file(tmp_path, prepare):
-    write_held(tmp_path / HELD_LAST_FILE, tone(SAMPLES, CYCLES))
-    prepare(tmp_path / HELD_FILE)
+@pytest.mark.parametrize("bad, good", [(HELD_FILE, HELD_LAST_FILE), (HELD_LAST_FILE, HELD_FILE)],
+                         ids=["first record", "last record"])
+def test_post_fails_on_bad_file(tmp_path, prepare, bad, good):
+    write_held(tmp_path / good, tone(SAMPLES, CYCLES))
+    prepare(tmp_path / bad)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "sfdr_db" not in result.stdout
