@@ -9,6 +9,8 @@ join the same port nets.
 
 import re
 
+from rufsar.cdac_netlist import units
+
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 BITS = range(10)
 MSBS = range(4, 10)
@@ -174,10 +176,6 @@ def msb_excess(matrix):
     steps = [(weights["p"][bit] + weights["n"][bit]) / 2 for bit in BITS]
     steps[0] = weights["p"][0] / 2
     return max(steps[bit] - (sum(steps[1:bit]) + steps[0] + 0.5) for bit in MSBS)
-
-
-def units(bit):
-    return 1 if bit == 0 else 2 ** (bit - 1)
 
 
 def capacitor_errors(matrix, bits=range(4)):
