@@ -10,9 +10,9 @@ all: rtl
 
 rtl: $(BUILD)/rufsar_ctrl_cosim.vvp
 
-$(BUILD)/rufsar_ctrl_cosim.vvp: rtl/rufsar_ctrl.sv tb/rufsar_ctrl_cosim.sv
+$(BUILD)/rufsar_ctrl_cosim.vvp: rtl/rufsar_ctrl.sv tb/rufsar_ctrl_cosim.sv tb/rufsar_monitor.sv tb/rufsar_log.svh
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ -s rufsar_ctrl_cosim $^
+	iverilog -g2012 -Wall -I tb -o $@ -s rufsar_ctrl_cosim $(filter %.sv,$^)
 
 # Unit-capacitor array, drawn by klayout.db
 PYTHON_EXE ?= python3

@@ -23,7 +23,8 @@ module rufsar_ctrl (
     output logic [9:0] code,
     output logic [10:0] code_raw,
     output logic       valid,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       cal_overrange
 );
 
   // Fixed-point values are in 1/32 LSB
@@ -151,6 +152,7 @@ module rufsar_ctrl (
       code_raw <= '0;
       valid <= 1'b0;
       cal_done <= 1'b0;
+      cal_overrange <= 1'b0;
     end else begin
       valid <= 1'b0;
       step <= step + 4'd1;
@@ -234,6 +236,11 @@ module rufsar_ctrl (
           end else if (step == 4'd9) begin
             strobe_enable <= 1'b0;
             step <= '0;
+
+            // Five alike decisions put the residue at the end of the +-7.75 LSB range, where it may
+            // have been clipped. We flag it until the next reset.
+            if (&{estimate_bits[4:1], dec} || ~|{estimate_bits[4:1], dec}) cal_overrange <= 1'b1;
+
             if (side_n) sum_n <= sum_n_final;
             else sum_p <= sum_p + estimate({estimate_bits[4:1], dec});
             if (repeat_count + 7'd1 != repeats) begin

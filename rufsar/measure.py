@@ -21,8 +21,8 @@ def _finite(values, what, least=1):
     return array
 
 
-def best_fit_error(inputs, values):
-    """Largest distance of the values from their least-squares line, in the values' unit."""
+def best_fit_residuals(inputs, values):
+    """Distance of each value from the values' least-squares line, in the values' unit."""
     x = _finite(inputs, "best_fit_error inputs", 3)
     y = _finite(values, "best_fit_error values", 3)
     if x.size != y.size:
@@ -30,7 +30,12 @@ def best_fit_error(inputs, values):
     if np.ptp(x) == 0:
         raise MeasureError("the inputs are all equal")
     slope, intercept = np.polyfit(x, y, 1)
-    return float(np.max(np.abs(y - (slope * x + intercept))))
+    return y - (slope * x + intercept)
+
+
+def best_fit_error(inputs, values):
+    """Largest distance of the values from their least-squares line, in the values' unit."""
+    return float(np.max(np.abs(best_fit_residuals(inputs, values))))
 
 
 def raw_value(code_raw):
