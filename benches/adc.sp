@@ -58,6 +58,8 @@ xadc vdd 0 vref vcm vip vin sample top_vcm strobe
 .options reltol=1e-4
 
 .control
+* One thread a run: OpenMP's helper threads spin on a shared machine
+set num_threads=1
 save i(vdd_source) i(vref_source) i(vcm_source)
 tran 1n $&stop_time 0 $&max_step
 wrdata supply.txt i(vdd_source) i(vref_source) i(vcm_source)

@@ -51,6 +51,8 @@ xlbn decb_b decb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xlbp decb_b decb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 .control
+* One thread a run: OpenMP's helper threads spin on a shared machine
+set num_threads=1
 set nodes = ( xdut.clkb xdut.clk xdut.tail xdut.dip xdut.din xdut.ltail xdut.outp xdut.outn xdut.pfell xdut.nfell xdut.nkeep xdut.pkeep xdut.hold dec decb )
 save vdd top_p top_n strobe $nodes
 

@@ -52,6 +52,8 @@ xtlbn tdecb_b tdecb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xtlbp tdecb_b tdecb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 .control
+* One thread a run: OpenMP's helper threads spin on a shared machine
+set num_threads=1
 * t_int and the trip level from the timing copy, whose outn falls
 tran 10p 30n
 let half = v(vdd)[0]/2

@@ -44,6 +44,8 @@ vhi3 hi_p3 0 pwl(0 0 150n 0 150.2n {vdd} 200n {vdd} 200.2n 0 250n 0 250.2n {vdd}
 vlo3 lo_p3 0 pwl(0 0 200n 0 200.2n {vdd} 250n {vdd} 250.2n 0)
 
 .control
+* One thread a run: OpenMP's helper threads spin on a shared machine
+set num_threads=1
 tran 50p 300n
 
 let half = v(vdd)[0]/2

@@ -90,6 +90,8 @@ xlbp decb_b decb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 .options reltol=2e-4 klu bypass=1
 
 .control
+* One thread a run: OpenMP's helper threads spin on a shared machine
+set num_threads=1
 set numdgt = 7
 
 * Gain and full scale

@@ -254,6 +254,16 @@ A whole-ADC run takes 22 to 26 minutes on a loaded machine.
    the whole of CI 1 hour 48 minutes. The budgets of 6 and 10 minutes and CI's aim of
    45 minutes are not met.
 
+Every ngspice run spent CPU on OpenMP's helper threads.
+   ngspice here is built with OpenMP, and no deck set num_threads, so every run evaluated
+   its devices on more than one thread, and the helper threads spin while they wait. With
+   eight or more runs on eight cores the runs took cores from each other. Two copies of
+   one tt whole-ADC deck, one with KLU, started together with num_threads=1 while the
+   same deck ran with the default, took 12 min 47 s (754 s of CPU) and 11 min 03 s,
+   against about 25 minutes for the default. All three gave the same codes and error
+   codes. Every deck now sets num_threads=1 before its analysis. KLU stays off, because it
+   flipped a zero-input decision before (see above).
+
 The first skewed array could not fail skew_linearity.
    With two units of C9 a side on Vcm the uncorrected six points sat 0.95 LSB off the
    line, so a converter with its correction off passed the 1.5 LSB row. The test copy
