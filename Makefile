@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl layout sim test pytest signoff clean
+.PHONY: all rtl layout sim flow plots test pytest signoff clean
 
 all: rtl
 
@@ -26,6 +26,15 @@ $(BUILD)/rufsar_cdac.gds: layout/rufsar_cdac.py
 # Whole ADC on transistors at the typical corner
 sim: rtl layout
 	$(SIGNOFF) sim signoff/rufsar.toml adc --corner tt
+
+# Controller through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
+
+# The datasheet's curves from the last whole signoff run, labelled with the commit it ran
+PLOT_LABEL ?= signoff run of $(shell git log -1 --format='%cs at commit %h')
+plots:
+	$(PYTHON) -m rufsar.plots --label "$(PLOT_LABEL)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

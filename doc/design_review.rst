@@ -26,9 +26,9 @@ run or test that now covers it. No limit of the specification was eased for any 
      - Every measurement is repeated K = 4^cal_avg times (16 in normal use) and the
        mean is kept at 1/32 LSB. Transistor benches run K = 1, since devices are silent
        in a transient.
-     - Every adc run goes through the repeat path at K = 1. The controller bench,
-       which checks the repeats and means at K above 1, and the model bench, which
-       reports SNDR at K = 1 and 16, are not built yet and are listed as pending.
+     - The controller bench checks the repeat counts, sums and means at K = 1, 4, 16
+       and 64 (logic_bench). The model bench prints the worst-seed SNDR at K = 1
+       beside the sndr row's K = 16 figure at every corner.
    * - 2
      - At the kit's matching, zeroed, sign-flipped or doubled error codes still pass
        error_codes and the six-point linearity, so a broken calibration passes.
@@ -37,7 +37,9 @@ run or test that now covers it. No limit of the specification was eased for any 
        now with 7, 2, 1 and 1 units of C9, C8, C7 and C6 (case 14), run at tt.
      - adc_skew with the rows skew_error_codes and skew_linearity, and the uncorrected
        linearity printed beside them. A planted fault that adds, instead of subtracting,
-       half the higher codes in the recursion must fail skew_error_codes.
+       half the higher codes in the recursion fails logic_bench, whose arrays include
+       one at 3 % unit sigma, and it failed skew_error_codes in the run that first
+       planted it.
    * - 3
      - An MSB larger than the sum of the lower steps leaves a dead band that no
        correction can undo. Coupling from a top plate to the bit-9 bus is enough.
@@ -62,8 +64,10 @@ run or test that now covers it. No limit of the specification was eased for any 
      - medium
      - C_top is held to 0.15 pF a side and the model takes the comparator's input
        charge against voltage from a block run at the same corner.
-     - The model's block runs and model_agreement, both pending with the model.
-       The whole-ADC DC runs include the effect by construction.
+     - The model bench's charge run sweeps both top plates from 0 to 1.2 V with the
+       sampler off and the comparator in reset at each corner, and the model solves
+       each plate's charge with that table. model_agreement compares the model with
+       the whole-ADC DC runs, which include the effect by construction.
    * - 6
      - Budgets used the unattenuated LSB. At ff_hot g = 0.88, and a -1 dBFS tone of
        +-Vref clips.
@@ -72,7 +76,8 @@ run or test that now covers it. No limit of the specification was eased for any 
        designed for 0.4 mV and the sampler for 72 dB, and tones are set against
        +-g Vref.
      - The sampler bench prints g and the full scale it used. The adc bench prints
-       the full scale of its DC inputs.
+       the full scale of its DC inputs. The model bench prints g from the capacitances
+       of its corner and sets its -1 dBFS tone against +-g Vref.
    * - 7
      - Subtracting the offset conversion's raw code removes midscale, and adding E in
        LSB to a raw code in half-LSB units is a factor-of-2 slip.
@@ -81,7 +86,8 @@ run or test that now covers it. No limit of the specification was eased for any 
        OS the offset conversion's corrected value from midscale, and code is that
        plus 512, rounded down and clamped.
      - offset_after in every adc run, and the six DC inputs at +-90 % of full scale.
-       The controller bench with offsets of +-3 LSB is pending.
+       The controller bench runs offsets of +-3 LSB and inputs at both ends of the
+       range and past them (logic_bench).
    * - 8
      - "No terminal pair above VDD" cannot hold in a bootstrapped switch, and a boost
        PMOS well on vdd forward-biases and clamps the boosted gate.
@@ -95,7 +101,9 @@ run or test that now covers it. No limit of the specification was eased for any 
      - low
      - The model uses a 32-sample sampler run. One adc run and one sampler run are
        timed at ss_cold.
-     - Timings in the README. The model's runs are pending with the model.
+     - Timings of every bench from the last CI run in the README, the model's
+       32-sample sampler run among them. The planted model fault is aimed at the sndr
+       row, whose bench is the cheapest that sees the sampler's harmonics.
    * - 10
      - At K = 16 the residue held on floating top plates for sixteen repeats drifts
        with the off sampling switch's leakage (about 0.5 LSB of E_9 at ff_hot), while
@@ -196,7 +204,8 @@ run or test that now covers it. No limit of the specification was eased for any 
        at K = 1 would fail on a flipped decision.
      - medium
      - The model loads the transistor run's error codes and offset.
-     - model_agreement, pending with the model.
+     - model_agreement: each adc run hands its capacitances, error codes and offset to
+       the model, which converts the same shorted and six DC inputs.
    * - 21
      - A met2 bus bare to the met4 top plate in every gap adds coupling that follows
        route length, not unit count, and an LSB-side error is neither measured nor

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rufsar import capacitance, ctrl_log, measure
+from rufsar import capacitance, ctrl_log, measure, model_bench, model_run
 from rufsar.schedule import (CLOCK, CLOCK_EDGE, DC_POINTS, RESET_RELEASE, SHORTED, conversion_start, dc_inputs, edge, full_scale,
                              input_pwl)
 
@@ -161,6 +161,25 @@ def figures(log, folder, caps, differential, window, full_scale):
     return values
 
 
+def agreement_figures(model_values, conversions):
+    """Largest difference between the model's corrected values and the transistors', in LSB."""
+    if not model_values or len(conversions) < len(model_values):
+        raise BenchError(f"the model gave {len(model_values)} conversions against {len(conversions)} on transistors")
+    differences = [abs(model - transistor) for model, (*_, transistor) in zip(model_values, conversions)]
+    return {"model_error_lsb": max(differences)}
+
+
+def agreement(folder, header, netlist, caps, log, differential, vref, vcm):
+    """The model on this run's inputs, with its capacitances and its calibration loaded."""
+    values = capacitance.evaluated_values(log)
+    errors, offset = ctrl_log.calibration(log)
+    table = model_bench.charge_table(header, netlist, folder / "charge", vcm)
+    model_values = model_run.agreement_values(folder / "model", capacitance.coupling_matrix(caps, values),
+                                              model_bench.top_loads(caps, values), table, errors, offset,
+                                              differential, vref, vcm)
+    return agreement_figures(model_values, ctrl_log.conversions(log))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--skew", action="store_true", help="use the test copy of the array with C9 short by two units a side")
@@ -199,7 +218,7 @@ def main(argv=None):
         piece = inputs_piece(input_pwl(differential, vcm, 1), input_pwl(differential, vcm, -1), 0,
                              edge(conversion_start(len(differential)) + 2), bool(args.corr_en), step)
     (folder / "inputs.spice").write_text(piece)
-    (folder / "adc.sp").write_text(deck(capacitance.probes(caps)))
+    (folder / "adc.sp").write_text(deck(capacitance.probes(caps) + model_bench.load_probes(caps)))
 
     run = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
@@ -211,6 +230,7 @@ def main(argv=None):
         values = residue_figures(log, reference)
     else:
         values = figures(log, folder, caps, differential, supply_window(), scale)
+        values.update(agreement(folder, header, netlist, caps, log, differential, vref, vcm))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
@@ -218,6 +238,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, capacitance.NetlistError, ctrl_log.LogError, measure.MeasureError) as error:
+    except (BenchError, capacitance.NetlistError, ctrl_log.LogError, measure.MeasureError, model_bench.BenchError,
+            model_run.ModelError) as error:
         print(f"adc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 """Prints the SFDR of the sampler bench's held samples (run after benches/sampler.sp)."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,8 +9,18 @@ from rufsar.spectrum import Spectrum, read_samples
 
 SAMPLES = 128
 CYCLES = 63
-HELD_FILE = "sampler_held.txt"
-HELD_LAST_FILE = "sampler_held_last.txt"
+DECK = Path(__file__).resolve().parent.parent / "benches/sampler.sp"
+
+
+def held_files(deck_text):
+    """Names of the files that the sampler deck writes its first and last held samples to."""
+    names = [re.findall(rf"(?m)^\s*wrdata (\S+) {vector}\s*$", deck_text) for vector in ("held_samples", "held_last_samples")]
+    if any(len(found) != 1 for found in names):
+        raise ValueError("the sampler deck should write held_samples and held_last_samples once each")
+    return names[0][0], names[1][0]
+
+
+HELD_FILE, HELD_LAST_FILE = held_files(DECK.read_text())
 
 
 def spectrum_of(path):

@@ -198,3 +198,16 @@ def test_probes_are_filled_in_once():
     text = adc_bench.deck(["print @c.xadc.c1[capacitance]"])
     assert text.count("print @c.xadc.c1[capacitance]\n") == 1
     assert text.index("print @c.xadc.c1") > text.index("wrdata supply.txt")
+
+
+def test_agreement_is_the_largest_difference_of_corrected_values():
+    conversions = [(0, 512, 1024, 0.25), (0, 100, 200, -412.0), (0, 900, 1800, 388.5)]
+    assert adc_bench.agreement_figures([0.25, -411.5, 387.5], conversions)["model_error_lsb"] == pytest.approx(1.0)
+    assert adc_bench.agreement_figures([-0.75, -412.0, 388.5], conversions)["model_error_lsb"] == pytest.approx(1.0)
+    assert adc_bench.agreement_figures([0.25, -412.0, 388.5], conversions)["model_error_lsb"] == 0
+
+
+@pytest.mark.parametrize("model", [[], [0.0, 1.0, 2.0, 3.0]])
+def test_agreement_needs_a_model_value_for_each_conversion(model):
+    with pytest.raises(adc_bench.BenchError):
+        adc_bench.agreement_figures(model, [(0, 512, 1024, 0.0)] * 3)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rufsar.sampler_post import CYCLES, HELD_FILE, HELD_LAST_FILE, SAMPLES
+from rufsar.sampler_post import CYCLES, HELD_FILE, HELD_LAST_FILE, SAMPLES, held_files
 from test_spectrum import figures, run_post, spur, tone, write_held
 
 
@@ -29,3 +29,15 @@ def test_second_harmonic_of_first_record(tmp_path):
     values = figures(run_post(tmp_path).stdout)
     assert values["hd2_db"] == pytest.approx(-68.0, abs=0.1)
     assert values["sfdr_db"] == pytest.approx(68.0, abs=0.1)
+
+
+def test_held_file_names_come_from_the_deck():
+    assert (HELD_FILE, HELD_LAST_FILE) == ("sampler_held.txt", "sampler_held_last.txt")
+    text = "  wrdata first.txt held_samples\n  wrdata last.txt held_last_samples\n"
+    assert held_files(text) == ("first.txt", "last.txt")
+
+
+@pytest.mark.parametrize("text", ["", "wrdata a.txt held_samples\n", "wrdata a.txt held_samples\nwrdata b.txt held_samples\nwrdata c.txt held_last_samples\n"])
+def test_a_deck_without_exactly_one_of_each_file_fails(text):
+    with pytest.raises(ValueError):
+        held_files(text)
