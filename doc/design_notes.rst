@@ -276,14 +276,18 @@ The first skewed array could not fail skew_linearity.
 Open items
 ----------
 
-C_top is over its budget on the extracted array.
-   The sampler bench measures 192.6 fF at ff_hot and 195.5 fF at ss_cold on each top
-   plate besides the array, against the plan's 150 fF, because the extraction adds about
-   58 fF a side to vss and the substrate. g falls to 0.84 at ff_hot and the full scale to
-   1.01 V, against 0.87 in the plan's budget. The sampler bench sets its tone against the
-   full scale it measures. The adc bench still places its DC points at 90 % of a full
-   scale estimated with 150 fF (0.94 V at ff_hot), which stays inside the measured one,
-   so no row misses, but the comparator's noise is now a larger share of an LSB.
+The sampler bench counts the array's own wiring as C_top.
+   The sampler bench takes C_top as the capacitance on top_p at 1 MHz less 512 MIM units
+   from the MIM model alone, and read 192.6 fF at ff_hot and 195.5 fF at ss_cold against the
+   plan's 150 fF. About 82 fF a side of that is the extracted wiring between each bottom
+   plate and its top plate (0.16 fF a unit), which moves with the bottom plates and so
+   belongs to the DAC, not to C_top. The model bench counts it with the array and finds a
+   linear load of 73 fF a side to vss and the substrate plus 37 to 44 fF of switch and
+   comparator charge (tt), so g is 0.928 at tt, 0.942 at ss_cold and 0.908 at ff_hot,
+   inside the plan's budget. The sampler bench's own g (0.875 at tt) is therefore low, and
+   it sets its full-scale tone about 0.5 dB below the real full scale. The adc bench
+   places its DC points at 90 % of a full scale estimated with 150 fF, which stays inside
+   the real one at every corner.
 
 The DAC gain falls with the input amplitude.
    g is 0.9647 near midscale and 0.9596 at +-0.97 V differential at ss_cold, worth up to

@@ -213,6 +213,9 @@ def sampler_deck(text, header, netlist, top, samples=SAMPLER_SAMPLES, cycles=SAM
         (r"\(startup \+ 128\)", f"(startup + {samples})", 1),
         (r"vector\(128\)", f"vector({samples})", 3),
         (r"while k < 128\b", f"while k < {samples}", 1),
+        # The comparator stays in reset. The harmonics come from the samples held before each
+        # conversion's first strobe, and the strobes make the run about ten times slower.
+        (r"(?m)^vstrobe strobe 0 pwl\(0 0$", "vstrobe strobe 0 0\nvstrobe_idle strobe_idle 0 pwl(0 0", 1),
         (r"(?m)^\.include \.\./spice/rufsar_(sampler|cdac|drivers|comparator)\.spice\n", "", 4),
         (r"(?m)^\.include \.\./spice/rufsar_adc\.spice\n", includes(header, netlist, top).replace("\\", "\\\\"), 1),
     ]

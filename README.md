@@ -9,7 +9,10 @@ conversion with those codes and subtracts the measured offset. The method is the
 "Digital-domain self-calibration of capacitor mismatch for SAR ADC without additional
 calibration DAC" (Sections 2 and 3), applied to M = 6 and L = 3. The unit array is drawn
 common-centroid by a klayout.db script, and every bench that includes it simulates Magic's
-extraction of it.
+extraction of it. A real-number model in SystemVerilog, fed by block simulations at each
+corner, runs the same controller in Icarus for the converter's SNDR, and the controller
+goes through the stock OpenROAD flow on sky130_fd_sc_hd. `doc/datasheet.md` is the
+datasheet.
 
 ```
           vip ─┬─[ bootstrapped switch ]──┬── top_p ───────────────┐
@@ -129,6 +132,9 @@ whole-ADC run at ss_cold and 10 minutes for the residue run are not met.
 | `comparator_history` | the comparator on the array's floating top plates, precharged through a kit switch and released: trip point of the first decision after 344 ns of reset and after a high and a low decision, and every node's excursion beyond the rails |
 | `comparator_offset`, `comparator_noise`, `comparator_speed` | the comparator with the array's capacitance and the top-plate wiring on its inputs |
 | `dac_settling` | bit 9's 256-LSB step through the drivers, the array and the top-plate loads |
+| `model` | block runs at the corner (capacitances of the simulated netlist, the top plates' charge against voltage with the sampler off and the comparator in reset, a 32-sample sampler run for its harmonics, comparator offset and noise), then the real-number model in Icarus at K = 16 over 20 mismatch seeds at the kit's matching and at 3 % unit sigma, a -1 dBFS tone near Nyquist, 1024 samples; also K = 1 and corr_en low |
+| `controller` | the controller's self-checking bench around the model (error-code phase at K = 1 to 64, offsets of +-3 LSB, inputs past both ends, corr_en low, resets in the middle of a conversion and of the error-code phase, a residue at the end of the range) and its reset test in Icarus |
+| `flow` | `flow/run.sh`: the stock ORFS sky130hd flow on the controller at 16 MHz, then STA of the routed database at the slow and fast corners with a 5 % derate, the router's checks, and power at 1 MS/s from an Icarus run of the routed netlist |
 | `array` (configuration `rufsar_cdac`) | the extracted array alone: MSB excess over the lower steps, the error of C3 to C0, and the count of MIM devices |
 
 `make crossed` runs each block's shortest bench at five crossed corners outside CI and
@@ -141,6 +147,8 @@ writes the table in `doc/crossed_corners.rst`.
 | `make sim` | builds the controller and the array's layout and runs the whole-ADC bench at the typical corner |
 | `make layout` | draws the unit array into `build/rufsar_cdac.gds` |
 | `make crossed` | runs the crossed-corner benches and writes their table |
+| `make flow` | runs the controller through the OpenROAD flow into `build/flow` and prints its figures |
+| `make plots` | draws the datasheet's curves in `doc/` from the last whole `signoff run` in `build/signoff/rufsar` |
 | `make test` | builds from source, runs the pytest suite, then `signoff run` whole on each configuration in `signoff/` |
 
 CI runs `.ci/run`, which installs pytest and numpy (and KLayout's Python module where the
@@ -148,9 +156,10 @@ machine's Python lacks it), runs `make test`, prints `signoff/pending` and fails
 each configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog (its `ivlng` shim), Icarus
-Verilog 13, GNU make, Python 3 with numpy and pytest, KLayout with its Python module
-(`$PYTHON_EXE`), Magic and netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command installed on the machine. signoff judges every row of the specification
+Verilog 13, GNU make, Python 3 with numpy and pytest (matplotlib for `make plots`), KLayout
+with its Python module (`$PYTHON_EXE`), Magic and netgen, Yosys with read_slang, OpenROAD
+and OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command installed on the machine. signoff judges every row of the specification
 from the project's benches and checks the drawn array's DRC, LVS and extraction. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list in `signoff/pending`.
@@ -162,13 +171,15 @@ failure is on the pending list in `signoff/pending`.
 | `spice/` | the four analog blocks (sampler, unit array, drivers, comparator) and the top level `rufsar_adc.spice` with the estimated wire loads |
 | `layout/` | the klayout.db script that draws the unit array |
 | `rtl/` | the controller, `rufsar_ctrl.sv` |
-| `tb/` | the controller's d_cosim shell |
+| `model/` | the real-number model of the analog part and its testbench |
+| `tb/` | the controller's d_cosim shell, its result monitor and log formats, the self-checking bench and the reset test |
+| `flow/` | the OpenROAD flow's configuration, constraints and the script that runs it |
 | `benches/` | ngspice decks and the skewed test copy of the array |
 | `rufsar/` | bench runners and measurements in Python |
 | `signoff/` | `rufsar.toml` and `rufsar_cdac.toml`, the copies of the locked limits, and the pending list |
 | `corners/` | the crossed-corner configuration and its table writer, outside CI |
 | `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, crossed corners and the array's picture |
+| `doc/` | datasheet, design review table, design notes, crossed corners and the plots |
 
 ## Notes on the figures
 
