@@ -39,11 +39,22 @@ plots:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs, and the first failure is passed on at the end
+# Every configuration runs at once, so that the array's configuration fills the cores that
+# the converter's faults leave idle. Each log is printed whole once all have ended, and any
+# failure is passed on.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f $(BUILD)/$$name.signoff.status; \
+	  ( $(SIGNOFF) run $$config > $(BUILD)/$$name.signoff.log 2>&1; echo $$? > $(BUILD)/$$name.signoff.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(BUILD)/$$name.signoff.log; \
+	  [ "$$(cat $(BUILD)/$$name.signoff.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: rtl layout pytest signoff
 

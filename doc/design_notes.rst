@@ -273,6 +273,22 @@ The first skewed array could not fail skew_linearity.
    signoff/rufsar.toml adc_skew --corner tt -D corr_en=0``, new comparator, reltol 1e-3)
    missed skew_linearity at 3.2 LSB.
 
+Controller in the OpenROAD flow
+-------------------------------
+
+check_drc found one li1 fault that the router had not counted.
+   The stock flow routed the controller with no violation left in the router's own
+   report, but OpenROAD's check_drc on a fresh read of the routed database reports one
+   "NS Metal" on li1 of net _2245_, a 0.105 um x 0.015 um sliver. The router's li1-to-met1
+   via pad overlaps a nor3_1 pin by 0.105 um, less than li1's 0.17 um width, while the
+   merged shape is nowhere narrower than 0.17 um. The kit's KLayout deck (BEOL rules) on
+   the final GDS flags nothing on li1 there. Its one fault, m3.6 at a port of the block,
+   comes from the pin shape that the flow writes on its own datatype, which the deck
+   does not read. logic_route therefore takes the router's own report, and the flow bench
+   prints check_drc's count beside it. A run at 30 % utilisation in place of 40 % still
+   held eight met3 spacing faults after 13 passes of the router, when it was stopped, so
+   the floorplan stays.
+
 Open items
 ----------
 

@@ -1,0 +1,31 @@
+# Stock ORFS sky130hd flow for the controller, run by flow/run.sh
+
+FLOW_DIR := $(realpath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(realpath $(FLOW_DIR)/..)
+SC_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = rufsar_ctrl
+export DESIGN_NICKNAME = rufsar_ctrl
+export PLATFORM = sky130hd
+
+# The RTL is SystemVerilog (enum types, automatic functions), so Yosys reads it with read_slang
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/rufsar_ctrl.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Without -noabc the adders on sky130hd come out as slow ripple chains
+export SYNTH_ARGS = -noabc
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
+# Repair against the corners that timing is judged at, not the typical library alone
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Repair setup past zero, because the final STA uses the kit's worst-case RC rules, not the flow's
+export SETUP_SLACK_MARGIN = 0.5
+
+export OR_SEED = 1
