@@ -254,6 +254,20 @@ A whole-ADC run takes 22 to 26 minutes on a loaded machine.
    the whole of CI 1 hour 48 minutes. The budgets of 6 and 10 minutes and CI's aim of
    45 minutes are not met.
 
+CI still takes 1 hour 46 minutes with the model and the flow added.
+   One thread a run (below) brought the adc runs to 17 to 20 minutes in the clean-clone
+   CI run at commit 0db98d3, the model's sampler run lost its strobes (2 minutes in place
+   of 12), and the recursion fault moved from the skewed array to the controller bench
+   (8 seconds in place of 26 minutes). The model, the flow (27 minutes, mostly detailed
+   routing) and their fault came in beside them. The sampler runs still took 37 to
+   41 minutes. The residue run is the tail: signoff starts runs in the order of the rows,
+   and the project's own rows come after the locked ones, so it started 37 minutes in and
+   ran 52 minutes, the last 25 of them alone (42.5 minutes in the run before, with
+   OpenMP's threads). The three faults then took 17 minutes. The next steps are a
+   residue run that skips the offset conversions at K = 16 (43 % of its transient), a
+   sampler bench with fewer time points while it holds, and a smaller controller for the
+   flow.
+
 Every ngspice run spent CPU on OpenMP's helper threads.
    ngspice here is built with OpenMP, and no deck set num_threads, so every run evaluated
    its devices on more than one thread, and the helper threads spin while they wait. With
@@ -304,6 +318,23 @@ The sampler bench counts the array's own wiring as C_top.
    it sets its full-scale tone about 0.5 dB below the real full scale. The adc bench
    places its DC points at 90 % of a full scale estimated with 150 fF, which stays inside
    the real one at every corner.
+
+The controller takes most of the converter's power.
+   The flow reports about 0.77 mW for the controller at 1 MS/s (typical corner, activity
+   from an Icarus run of the routed netlist over 64 conversions), against about 21 uW
+   for the analog part. The clock tree and the 370 flip-flops, all clocked in every cycle,
+   take most of it, although the error codes, the offset and the calibration sums change
+   only during the error-code phase. Gating the clock of those registers after cal_done
+   is the first step to take. The figure of merit in the datasheet includes this power.
+
+The model's gain differs from the transistors' by about 0.2 %.
+   model_agreement read 1 LSB, its limit, at ff_hot and in two ss_cold samples. In the
+   ff_hot run the model's corrected values sat 0.5 LSB above the transistors' at -442 LSB,
+   matched them at +-89 LSB and sat 1 LSB below at +265 and +442 LSB, so the difference
+   grows with the input, a gain error and not a flipped decision. The model takes the
+   comparator's input charge with the comparator in reset, while the transistors convert
+   with it strobed in every decision. Taking the charge table over a decision cycle is the
+   next step. The row is met.
 
 The DAC gain falls with the input amplitude.
    g is 0.9647 near midscale and 0.9596 at +-0.97 V differential at ss_cold, worth up to

@@ -120,6 +120,7 @@ def draw(spec, out, label):
         axes.plot(table["seed"], table["sndr_3pct_db"], "x--", markersize=3, label=f"{corner}, 3 % unit sigma")
     axes.axhline(56, color="black", linewidth=0.8)
     axes.set_xlabel("mismatch seed")
+    axes.set_xticks(range(1, 21))
     axes.set_ylabel("SNDR (dB)")
     axes.legend(fontsize=7, ncol=2)
     save(figure_, "model_sndr_seeds.png", "Calibrated SNDR over 20 mismatch seeds, K = 16, model")

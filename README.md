@@ -29,15 +29,16 @@ datasheet.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` in a clean clone with an empty
-HOME, started on 2026-12-20 at commit 1fd1114, whose circuits, benches and controller are
-those of this commit. Its verdicts were SIGNOFF OPEN for `signoff/rufsar.toml` and
-SIGNOFF PASS for `signoff/rufsar_cdac.toml`, and the whole of `.ci/run` took 1 hour 48 minutes on
-8 cores, over the 45 minutes that CI aims at (the run times are below). The sampler,
-drivers and comparator are simulated from their SPICE netlists with the top level's
-estimated wire loads, and every bench that instantiates the array simulates Magic's
-extraction of it. signoff calls such a run schematic, since not every block in it is
-drawn. Mismatch rows use the kit's fixed-seed samples. Rows marked pending are in
-`signoff/pending` with their reasons.
+HOME, started on 2026-12-20 at commit 0db98d3, whose circuits, benches, model and
+controller are those of this commit. Its verdicts were SIGNOFF PASS for
+`signoff/rufsar.toml` and SIGNOFF PASS for `signoff/rufsar_cdac.toml`, and the whole of
+`.ci/run` took 1 hour 46 minutes on 8 cores, over the 45 minutes that CI aims at (run times
+below). The sampler, drivers and comparator are simulated from their SPICE netlists with
+the top level's estimated wire loads, and every bench that instantiates the array
+simulates Magic's extraction of it. signoff calls such a run schematic, since not every
+block in it is drawn. Mismatch rows use the kit's fixed-seed samples. The model's rows
+come from the real-number model, fed by block runs of that netlist at each corner, and the
+logic rows from the flow's routed netlist.
 
 | Row | Limit | Result | Where (worst) | From | Status |
 |---|---|---|---|---|---|
@@ -52,24 +53,33 @@ drawn. Mismatch rows use the kit's fixed-seed samples. Rows marked pending are i
 | input-referred noise at 85 C, estimated from .noise at mid-integration | max 0.6 mV rms | 0.133 mV rms (0.13 to 0.133) | tt temp=85 | schematic | met |
 | input-referred noise at 85 C, stretch | max 0.4 mV rms | 0.133 mV rms (0.13 to 0.133) | tt temp=85 | schematic | met (stretch) |
 | full-scale tone near Nyquist, 128 coherent samples | min 66 dB | 83 dB (83 to 83.3) | tt | extracted array | met |
-| calibrated SNDR, -1 dBFS near Nyquist, worst of 20 mismatch seeds at the kit's MIM matching (model) | min 56 dB | no figure |  | model, not built | pending, part not built |
-| calibrated SNDR with a 3% unit-capacitor sigma, worst of 20 seeds (model) | min 56 dB | no figure |  | model, not built | not built (stretch, gates nothing) |
-| model against transistors on the corrected codes of the same inputs | max 1 LSB | no figure |  | model, not built | pending, part not built |
-| self-checking controller bench around the model | max 0 | no figure |  | not built | pending, part not built |
-| outputs that are unknown after reset in Icarus | max 0 | no figure |  | not built | pending, part not built |
-| routing violations after the stock sky130hd flow | max 0 | no figure |  | not built | pending, part not built |
-| worst setup slack at the slow and fast corners with a 5% derate | min 0 ns | no figure |  | not built | pending, part not built |
-| worst hold slack at the slow and fast corners with a 5% derate | min 0 ns | no figure |  | not built | pending, part not built |
-| logic power at 1 MS/s from the flow (reported) | reported | no figure |  | not built | not built (stretch, gates nothing) |
+| calibrated SNDR, -1 dBFS near Nyquist, worst of 20 mismatch seeds at the kit's MIM matching (model) | min 56 dB | 58.8 dB (58.8 to 59.3) | ff_hot, seed 17 | model | met |
+| calibrated SNDR with a 3% unit-capacitor sigma, worst of 20 seeds (model) | min 56 dB | 58.6 dB (58.6 to 59.1) | tt | model | met (stretch) |
+| model against transistors on the corrected codes of the same inputs | max 1 LSB | 1 LSB (0.5 to 1) | ff_hot | model and extracted array | met, at its limit |
+| self-checking controller bench around the model | max 0 | 0 failures of 57,343 checks | | RTL and model | met |
+| outputs that are unknown after reset in Icarus | max 0 | 0 | | RTL | met |
+| routing violations after the stock sky130hd flow | max 0 | 0 (check_drc on the final database: 1) | | routed netlist | met |
+| worst setup slack at the slow and fast corners with a 5% derate | min 0 ns | 1.376 ns | slow | routed netlist | met |
+| worst hold slack at the slow and fast corners with a 5% derate | min 0 ns | 0.123 ns | fast | routed netlist | met |
+| logic power at 1 MS/s from the flow (reported) | reported | 773 uW | typical | routed netlist | reported (stretch) |
 | error codes of the skewed test array against its capacitances | max 0.5 LSB | 0.238 LSB | tt | skewed test array (schematic) | met |
 | corrected codes of six DC inputs on the skewed test array | max 1.5 LSB | 0.448 LSB | tt | skewed test array (schematic) | met |
 | uncorrected codes of six DC inputs on the skewed test array (reported) | reported | 2.97 LSB | tt | skewed test array (schematic) | reported (stretch) |
 | bit 9's error code at K = 16 against the netlist's capacitances, inputs at the rails and reversed between p and n | max 0.5 LSB | 0.0317 LSB | ff_hot | extracted array | met |
 | bit 9's 256-LSB step settled to 0.1 LSB at the comparator inputs | max 25 ns | 18.1 ns (5.35 to 18.1) | ss_cold | extracted array | met |
 | strobe to a held decision at 0.6 mV differential input | max 10 ns | 7.01 ns (2.52 to 7.01) | ss_cold | extracted array | met |
-| largest shift of the trip point on floating top plates between the first decision after 344 ns of reset, a decision after a high one and a decision after a low one | max 0.2 mV | 0.0218 mV (0.00182 to 0.0218) | tt sample 5 | extracted array | met |
+| largest shift of the trip point on floating top plates between the first decision after 344 ns of reset, a decision after a high one and a decision after a low one | max 0.2 mV | 0.0374 mV (0 to 0.0374) | ff_hot sample 1 | extracted array | met |
 | largest excursion of any comparator node below vss or above vdd | max 0.3 V | 0.165 V (0.146 to 0.165) | ff_hot | extracted array | met |
 | largest Vgs, Vgd or Vds of any sampler device over the run, as a share of vdd | max 1 | 0.987 (0.969 to 0.987) | ss_cold | extracted array | met |
+
+The model bench also prints, beside the sndr row, the worst seed's SNDR at K = 1 (57.1 dB
+at ff_hot, 57.3 at tt, 58.1 at ss_cold) and with corr_en low (59.4, 59.7 and 60.1 dB),
+and the gain g = C_T/(C_T + C_top) from the capacitances (0.908, 0.928 and 0.942). At the
+kit's matching the MSB errors are so small that the calibrated SNDR sits about 0.6 dB
+below the uncorrected one, the cost of the fractional corrections' quantization, while
+K = 16 against K = 1 gains 1.1 to 1.7 dB. The flow's controller is 5,185 cells on
+39,248 um2. The model and the transistors differ by a small gain, which reaches 1 LSB at the
+ends of the range at ff_hot and in two ss_cold samples (design notes).
 
 The array's own configuration (`signoff/rufsar_cdac.toml`) passed Magic's and KLayout's DRC
 with no error, LVS, and the extraction, and its rows on the extracted array, nominal at
@@ -84,14 +94,11 @@ the three corners:
 | error of C0 against its unit | max 0.1 LSB | 0.0015 LSB | ff_hot | met |
 | MIM devices in the extraction, one a unit | exactly 1024 | 1024 | tt | met |
 
-The array is 9,826 um2. All three planted faults were caught: the calibration's recursion
-sign (skew_error_codes), a reset nfet left out of the comparator (comparator_history), and
-a shield opening that runs down its column in the layout script (msb_redundancy).
-
-One row changed after that run, without any change to a circuit or bench.
-comparator_history now takes its five samples at every corner (the run above took them at
-tt and the nominal case at ss_cold and ff_hot). A `signoff sim` of that bench alone, with
-15 samples on the same comparator, gave at most 0.0374 mV (ff_hot, sample 1).
+The array is 9,826 um2. All four planted faults were caught: the calibration's recursion
+sign (logic_bench), a reset nfet left out of the comparator (comparator_history), boost
+capacitors drawn too small in the sampler (sndr, 37.8 dB at tt in a `signoff sim` of the
+patched copy), and a shield opening that runs down its column in the layout script
+(msb_redundancy).
 
 The whole converter was also run nominal at each corner with the largest time step halved
 (`-D max_step=2.5n`), and gave the same codes as at 5 ns (design notes). At the crossed
@@ -100,26 +107,28 @@ corner ss_hot it read 0.971 LSB of linearity and error codes within 0.222 LSB
 
 ### Run times
 
-Wall time of each run in that CI run, from its deck to its last log, with up to eight
-runs sharing the eight cores:
+Wall time of each run in that CI run, from its deck to its last file, with up to eight
+runs sharing the eight cores and the array's configuration running beside them:
 
 | Bench | Runs | Shortest | Longest |
 |---|---|---|---|
-| `adc` | 12 | 24 min 18 s (tt) | 30 min 1 s (ss_cold sample 3) |
-| `adc_skew` | 1 | 25 min 45 s (tt) | 25 min 45 s (tt) |
-| `adc_residue` | 1 | 42 min 31 s (ff_hot) | 42 min 31 s (ff_hot) |
-| `sampler` | 3 | 41 min 37 s (ss_cold) | 43 min 7 s (ff_hot) |
-| `dac_settling` | 3 | 1 min 37 s (ff_hot) | 1 min 45 s (ss_cold) |
-| `comparator_history` | 8 | 1 min 10 s (tt sample 2) | 1 min 54 s (tt) |
-| `comparator_offset` | 30 | 7 s | 15 s |
-| `comparator_speed` | 3 | 8 s | 11 s |
-| `comparator_noise` | 3 | 2 s | 4 s |
+| `adc` | 12 | 17 min 17 s (ff_hot sample 1) | 19 min 38 s (ss_cold sample 1) |
+| `adc_skew` | 1 | 26 min 28 s (tt) | 26 min 28 s (tt) |
+| `adc_residue` | 1 | 52 min 7 s (ff_hot) | 52 min 7 s (ff_hot) |
+| `sampler` | 3 | 37 min 6 s (ss_cold) | 40 min 30 s (ff_hot) |
+| `model` | 3 | 7 min 53 s (ss_cold) | 9 min 49 s (ff_hot) |
+| `flow` | 1 | 26 min 38 s | 26 min 38 s |
+| `controller` | 1 | 8 s | 8 s |
+| `dac_settling` | 3 | 1 min 20 s (ff_hot) | 1 min 47 s (tt) |
+| `comparator_history` | 18 | 1 min 24 s (ss_cold sample 1) | 1 min 46 s (ff_hot sample 4) |
+| `comparator_offset` | 30 | 7 s | 12 s |
+| `comparator_speed` | 3 | 8 s | 9 s |
+| `comparator_noise` | 3 | 1 s | 2 s |
 
-The whole-ADC runs take about 2.5 times as long as in the first circuit, because they run
-at reltol 1e-4 (see the notes below), and the sampler bench about 6 times as long, because
-it now strobes the comparator in every conversion. The budgets of 6 minutes for a
-whole-ADC run at ss_cold and 10 minutes for the residue run are not met.
-
+signoff starts runs in the order of the rows, so `adc_residue`, whose row is the
+project's own, started 37 minutes in and ran alone for its last 25 minutes. The three
+faults then took 17 minutes. The budgets of 6 minutes for a whole-ADC run at ss_cold and
+10 minutes for the residue run, and CI's aim of 45 minutes, are not met (design notes).
 
 ## Benches
 
@@ -195,6 +204,16 @@ shown unchanged with the largest time step halved at each corner. The supply cur
 averaged over the six DC conversions after calibration, at 1 MS/s, as the sum of the
 magnitudes of the mean currents of vdd, vref and vcm, each printed. Logic power is not in
 it.
+
+The model's figures are from the model, fed by block runs at the same corner. Its
+comparator noise is the `.noise` estimate of the comparator bench, drawn from a seeded
+generator, and it adds kT/C at each sampling and precharge. The comparator's offset is
+drawn for each seed with the specification's 2.5 mV as its sigma, since the calibration
+subtracts it and it only uses up range. Its sampler is a static polynomial whose second
+and third orders come from a 32-sample run of the sampler bench with the comparator held
+in reset. model_agreement runs the model on each adc run's own capacitances, error codes
+and offset (K = 1, no noise), since two calibrations of their own would differ by a
+flipped decision or two.
 
 No block has a feedback amplifier or a self-biased circuit. The comparator is dynamic, and
 Vref and Vcm come from outside, so no stability or start-up row applies.
