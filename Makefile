@@ -39,9 +39,8 @@ plots:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs at once, so that the array's configuration fills the cores that
-# the converter's faults leave idle. Each log is printed whole once all have ended, and any
-# failure is passed on.
+# Every configuration runs at once, since the converter's runs leave cores idle at their
+# start and end. Each log is printed whole once all have ended, and any failure is passed on.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl layout

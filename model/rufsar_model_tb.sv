@@ -3,9 +3,8 @@
 
 module rufsar_model_tb;
 
-  localparam real CLOCK = 62.5;
-  localparam real FIRST_EDGE = 31.75;
-  localparam real RESET_RELEASE = 200.0;
+  // Clock period, its first rising edge and the release of rst_n in ns, from rufsar/schedule.py
+  real clock_ns, first_edge_ns, reset_ns;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -114,17 +113,22 @@ module rufsar_model_tb;
 
   // Clock and reset as the transistor benches drive them
   initial begin
-    #FIRST_EDGE;
+    if (!$value$plusargs("clock_ns=%f", clock_ns) || !$value$plusargs("first_edge_ns=%f", first_edge_ns)
+        || !$value$plusargs("reset_ns=%f", reset_ns))
+      $fatal(1, "rufsar_model_tb: +clock_ns, +first_edge_ns and +reset_ns are needed");
+    #first_edge_ns;
     forever begin
       clk = 1'b1;
-      #(CLOCK / 2);
+      #(clock_ns / 2);
       clk = 1'b0;
-      #(CLOCK / 2);
+      #(clock_ns / 2);
     end
   end
 
+  // The clock's block reads the times at 0, so we look a moment later
   initial begin
-    #RESET_RELEASE;
+    #0.001;
+    #(reset_ns - 0.001);
     rst_n = 1'b1;
   end
 
@@ -176,7 +180,7 @@ module rufsar_model_tb;
 
   initial begin
     #1;
-    #(CLOCK * (RESET_RELEASE / CLOCK + 16 * 9 * 64 + 16 * (conversions + 4)));
+    #(reset_ns + clock_ns * (16 * 9 * 64 + 16 * (conversions + 4)));
     $fatal(1, "rufsar_model_tb: %0d of %0d conversions after the time allowed", converted, conversions);
   end
 

@@ -125,14 +125,24 @@ def conversion_figures(conversions, differential):
         if abs(time - due) > CLOCK / 2:
             raise BenchError(f"conversion {number} ended at {time * 1e9:.1f} ns, the bench expected {due * 1e9:.1f} ns")
     _, _, shorted_raw, shorted_corrected = conversions[0]
-    dc = conversions[SHORTED:expected]
-    inputs_lsb = [value / (2 * 1.2 / 1024) for value in differential[SHORTED:]]
+    _, corrected, raw = linearity_points(conversions, differential)
     return {
-        "linearity_error_lsb": measure.best_fit_error(inputs_lsb, [measure.code_value(code) for _, code, _, _ in dc]),
-        "uncorrected_linearity_error_lsb": measure.best_fit_error(inputs_lsb, [measure.raw_value(raw) for _, _, raw, _ in dc]),
+        "linearity_error_lsb": float(np.max(np.abs(corrected))),
+        "uncorrected_linearity_error_lsb": float(np.max(np.abs(raw))),
         "offset_before_lsb": measure.raw_value(shorted_raw),
         "offset_after_lsb": shorted_corrected,
     }
+
+
+def linearity_points(conversions, differential, vref=1.2):
+    """Each DC input in LSB and its code's distance from the best-fit line, corrected and raw."""
+    if len(conversions) < len(differential):
+        raise BenchError(f"the controller gave {len(conversions)} conversions, the bench needs {len(differential)}")
+    dc = conversions[SHORTED:len(differential)]
+    inputs_lsb = np.array([value / (2 * vref / 1024) for value in differential[SHORTED:]])
+    corrected = measure.best_fit_residuals(inputs_lsb, [measure.code_value(code) for _, code, _, _ in dc])
+    raw = measure.best_fit_residuals(inputs_lsb, [measure.raw_value(code_raw) for _, _, code_raw, _ in dc])
+    return inputs_lsb, corrected, raw
 
 
 def residue_figures(log, reference):

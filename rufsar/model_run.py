@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from rufsar import ctrl_log
+from rufsar import ctrl_log, schedule
 from rufsar.cdac_netlist import units
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,6 +167,12 @@ def preload_text(errors, offset_lsb):
     return " ".join(map(str, codes)) + "\n"
 
 
+def timing_args():
+    """Clock and reset of the testbench, from the schedule that the transistor benches use."""
+    return [f"+clock_ns={schedule.CLOCK * 1e9!r}", f"+first_edge_ns={schedule.FIRST_EDGE * 1e9!r}",
+            f"+reset_ns={schedule.RESET_RELEASE * 1e9!r}"]
+
+
 def start(vvp, folder, name, config, differential, cal_avg=2, corr_en=True, conversions=None, preload=None):
     """Writes the run's files and starts vvp. Returns (process, log path); finish() reads it."""
     folder = Path(folder)
@@ -175,7 +181,7 @@ def start(vvp, folder, name, config, differential, cal_avg=2, corr_en=True, conv
     inputs.write_text("".join(f"{float(value)!r}\n" for value in differential))
     command = ["vvp", "-n", str(vvp), f"+model_config={config_path}", f"+inputs={inputs}",
                f"+cal_avg={int(cal_avg)}", f"+corr_en={int(bool(corr_en))}",
-               f"+conversions={len(differential) if conversions is None else int(conversions)}"]
+               f"+conversions={len(differential) if conversions is None else int(conversions)}", *timing_args()]
     if preload is not None:
         preload_path = folder / f"{name}.preload"
         preload_path.write_text(preload_text(*preload))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rufsar import ctrl_log, measure, schedule
+from rufsar import adc_bench, ctrl_log, measure, schedule
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -45,14 +45,10 @@ def figure(log_path, name):
 def linearity_points(adc_log, full_scale_v):
     """Inputs in LSB and each DC point's distance from the best-fit line, corrected and raw."""
     conversions = ctrl_log.conversions(Path(adc_log).read_text())
-    inputs = schedule.dc_inputs(full_scale_v)
-    if len(conversions) < len(inputs):
-        raise PlotError(f"{adc_log} holds {len(conversions)} conversions, the bench made {len(inputs)}")
-    dc = conversions[schedule.SHORTED:len(inputs)]
-    lsb = [value / (2 * 1.2 / 1024) for value in inputs[schedule.SHORTED:]]
-    corrected = measure.best_fit_residuals(lsb, [measure.code_value(code) for _, code, _, _ in dc])
-    raw = measure.best_fit_residuals(lsb, [measure.raw_value(code_raw) for _, _, code_raw, _ in dc])
-    return np.array(lsb), corrected, raw
+    try:
+        return adc_bench.linearity_points(conversions, schedule.dc_inputs(full_scale_v))
+    except adc_bench.BenchError as error:
+        raise PlotError(f"{adc_log}: {error}") from None
 
 
 def offsets(bench_folder, name="offset_mv"):

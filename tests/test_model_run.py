@@ -219,6 +219,21 @@ def test_a_missing_or_garbled_input_stops_the_model(vvp, tmp_path, text):
     (tmp_path / "inputs.txt").write_text(text)
     log = tmp_path / "inputs.log"
     process = subprocess.Popen(["vvp", "-n", str(vvp), f"+model_config={config}", f"+inputs={tmp_path / 'inputs.txt'}",
-                                "+cal_avg=0", "+conversions=1"], stdout=open(log, "w"), stderr=subprocess.STDOUT)
+                                "+cal_avg=0", "+conversions=1", *model_run.timing_args()],
+                               stdout=open(log, "w"), stderr=subprocess.STDOUT)
     with pytest.raises(model_run.ModelError):
         model_run.finish(process, log)
+    assert "inputs" in log.read_text()
+
+
+@pytest.mark.parametrize("missing", range(3))
+def test_a_missing_clock_or_reset_time_stops_the_model(vvp, tmp_path, missing):
+    config = model_run.ideal_config().write(tmp_path / "model.cfg")
+    (tmp_path / "inputs.txt").write_text("0.0\n")
+    timing = [arg for index, arg in enumerate(model_run.timing_args()) if index != missing]
+    log = tmp_path / "timing.log"
+    process = subprocess.Popen(["vvp", "-n", str(vvp), f"+model_config={config}", f"+inputs={tmp_path / 'inputs.txt'}",
+                                "+cal_avg=0", "+conversions=1", *timing], stdout=open(log, "w"), stderr=subprocess.STDOUT)
+    with pytest.raises(model_run.ModelError):
+        model_run.finish(process, log)
+    assert "reset_ns" in log.read_text()
