@@ -29,8 +29,12 @@ datasheet.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` in a clean clone with an empty
-HOME, started on 2026-12-20 at commit 0db98d3, whose circuits, benches, model and
-controller are those of this commit. Its verdicts were SIGNOFF PASS for
+HOME, started on 2026-12-20 at commit 0db98d3. Its circuits, controller and limits are
+those of this commit. Two later changes, the model testbench taking its clock and reset
+times from the shared schedule and the adc bench and the plots sharing one linearity
+reading, were followed by `signoff sim` runs of the model and adc benches at tt, which
+printed the same figures as the CI run (every seed's SNDR, linearity, current and
+agreement). Its verdicts were SIGNOFF PASS for
 `signoff/rufsar.toml` and SIGNOFF PASS for `signoff/rufsar_cdac.toml`, and the whole of
 `.ci/run` took 1 hour 46 minutes on 8 cores, over the 45 minutes that CI aims at (run times
 below). The sampler, drivers and comparator are simulated from their SPICE netlists with
