@@ -53,7 +53,9 @@ module rufsar_model_tb;
       .valid,
       .code,
       .code_raw,
-      .bit_index(ctrl.bit_index),
+      .code_store(ctrl.rst_n && ctrl.code_due && ctrl.step == 4'd0),
+      .code_bit(4'd9 - {1'b0, ctrl.bit_index}),
+      .code_new(ctrl.error_new),
       .error_9(ctrl.error_code[9]),
       .error_8(ctrl.error_code[8]),
       .error_7(ctrl.error_code[7]),
@@ -61,7 +63,7 @@ module rufsar_model_tb;
       .error_5(ctrl.error_code[5]),
       .error_4(ctrl.error_code[4]),
       .offset(ctrl.offset),
-      .conversion_end(ctrl.phase == ctrl.CONVERT && ctrl.step == 4'd14),
+      .conversion_end(ctrl.phase == ctrl.CONVERT && ctrl.step == 4'd15),
       .corrected(ctrl.corrected)
   );
 
@@ -160,8 +162,8 @@ module rufsar_model_tb;
   always @(posedge cal_done)
     if (preload) begin
       #1;
-      for (int i = 0; i < 6; i++) ctrl.error_code[9-i] = 18'(preload_codes[i]);
-      ctrl.offset = 18'(preload_codes[6]);
+      for (int i = 0; i < 6; i++) ctrl.error_code[9-i] = 10'(preload_codes[i]);
+      ctrl.offset = 16'(preload_codes[6]);
       $display("rufsar_model preload error_codes_32 %0d %0d %0d %0d %0d %0d offset_32 %0d", preload_codes[0],
                preload_codes[1], preload_codes[2], preload_codes[3], preload_codes[4], preload_codes[5],
                preload_codes[6]);
@@ -180,7 +182,7 @@ module rufsar_model_tb;
 
   initial begin
     #1;
-    #(reset_ns + clock_ns * (16 * 9 * 64 + 16 * (conversions + 4)));
+    #(reset_ns + clock_ns * (136 * 64 + 16 * (conversions + 4)));
     $fatal(1, "rufsar_model_tb: %0d of %0d conversions after the time allowed", converted, conversions);
   end
 

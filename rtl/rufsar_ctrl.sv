@@ -1,10 +1,11 @@
-// rufsar controller: SAR sequencer, error-code phase, code registers and correcting adder.
+// rufsar controller: SAR sequencer, error-code phase, code registers and serial correction.
 //
-// After reset we run the error-code phase once: K = 4^cal_avg offset conversions with the
-// top plates precharged to Vcm, then for each MSB (9 down to 4) K sub-measurements of the
-// p array and K of the n array, each a precharge, a switch and five decisions on the LSB side.
-// The error codes come out top-down at 1/32 LSB, the offset conversions' mean corrected value
-// becomes the offset, and then we convert without end, raising valid for one cycle a result.
+// After reset we measure the six MSB errors (bits 9 down to 4, K = 4^cal_avg sub-measurements of
+// the p array and then K of the n array, each a precharge, a switch and five decisions on the LSB
+// side), then make K offset conversions whose mean corrected value is the offset, and then convert
+// without end. Every conversion adds or subtracts one error code a cycle as the MSB decisions come
+// in, so cycle 15 only adds the raw value, the accumulator and the offset. The calibration
+// registers run on a clock that is gated off from the edge that raises cal_done until the next reset.
 `timescale 1ns / 1ps
 
 module rufsar_ctrl (
@@ -27,82 +28,105 @@ module rufsar_ctrl (
     output logic       cal_overrange
 );
 
-  // Fixed-point values are in 1/32 LSB
-  localparam int FRAC = 5;
-  localparam int WIDTH = 18;
+  // Values at 1/32 LSB; residue sums at 1/4 LSB
+  localparam int CODE_WIDTH = 10;
+  localparam int ACC_WIDTH = 12;
+  localparam int VALUE_WIDTH = 17;
+  localparam int OFFSET_WIDTH = 16;
+  localparam int OFFSET_SUM_WIDTH = OFFSET_WIDTH + 6;
+  localparam int RESIDUE_WIDTH = 13;
 
-  typedef enum logic [2:0] {
-    OFFSET,
+  typedef enum logic [1:0] {
     MEASURE,
-    SETTLE_OS,
+    OFFSET,
     CONVERT
   } phase_t;
 
+  // Conversion group, clocked in every cycle
   phase_t phase;
   logic [3:0] step;
-  logic [6:0] repeat_count;
-  logic [2:0] bit_index;      // MSB under measurement: 9 - bit_index
-  logic       side_n;         // sub-measurement of the n array
-  logic [10:0] bits;          // b9..b0, b(-1) of the conversion under way
-
-  // Running sums of the error-code phase
-  logic signed [11:0] sum_p, sum_n;                 // m in 1/4 LSB, summed over the repeats
-  logic signed [WIDTH-1:0] error_code [4:9];
-  logic signed [WIDTH-1:0] error_sum;               // E of the bits above the one under measurement
-  logic signed [WIDTH+6:0] offset_sum;              // corrected offset conversions, summed
-  logic [6:0] ones [4:9];                           // offset conversions with b_i = 1
-  logic signed [WIDTH-1:0] offset;
-
-  logic [6:0] repeats;
-  assign repeats = 7'd1 << (2 * cal_avg);
-
-  localparam logic signed [WIDTH-1:0] MIDSCALE = 512 <<< FRAC;
-  localparam logic signed [WIDTH-1:0] CODE_TOP = 1024 <<< FRAC;
-
-  logic [2:0] shift;
-  assign shift = {cal_avg, 1'b0};
-
+  logic [10:0] bits;                  // b9..b0, b(-1); bits[4:1] hold the estimation decisions
   logic strobe_enable;
-  // The strobe is high in the low half of a decision cycle. strobe_enable changes just after
-  // the rising edge, while clk is high, so the gate cannot glitch.
-  assign strobe = strobe_enable & ~clk;
+  logic signed [ACC_WIDTH-1:0] correction;
 
-  // Raw value of a conversion, (code_raw - 1023.5)/2 LSB
-  function automatic logic signed [WIDTH-1:0] raw_value(input logic [10:0] raw);
-    raw_value = $signed({{(WIDTH - 15) {1'b0}}, raw, 4'b0}) - $signed(WIDTH'(16376));
-  endfunction
+  // Calibration group, on the gated clock
+  logic [1:0] averaging;              // cal_avg as it was at the last edge with rst_n low
+  logic [5:0] repeat_count;
+  logic [2:0] bit_index;              // MSB under measurement: 9 - bit_index
+  logic side_n;
+  logic code_due;                     // last n sub-measurement of a bit done, its code not yet stored
+  logic signed [RESIDUE_WIDTH-1:0] residue_sum;   // sum of m_p - m_n over the repeats
+  logic signed [CODE_WIDTH-1:0] error_code [4:9];
+  logic signed [CODE_WIDTH-1:0] error_sum;        // E of the bits stored so far
+  logic signed [OFFSET_SUM_WIDTH-1:0] offset_sum;
+  logic signed [OFFSET_WIDTH-1:0] offset;
 
-  // Correction sum of (2 b_i - 1) E_i
-  function automatic logic signed [WIDTH-1:0] correction(input logic [10:0] raw);
-    logic signed [WIDTH-1:0] total;
-    total = '0;
-    for (int i = 4; i <= 9; i++) total += raw[i+1] ? error_code[i] : -error_code[i];
-    return total;
-  endfunction
+  // Clock gates
+  logic cal_gate_open, cal_clk;
+  always_latch if (!clk) cal_gate_open = ~cal_done | ~rst_n;
+  assign cal_clk = clk & cal_gate_open;
 
-  // Estimation decision weights in 1/4 LSB: C3, C2, C1, C0 to Vcm, last decision
-  function automatic logic signed [5:0] estimate(input logic [4:0] decisions);
-    logic signed [5:0] total;
-    total = '0;
-    for (int k = 0; k < 5; k++) total += decisions[4-k] ? 6'sd16 >>> k : -(6'sd16 >>> k);
-    return total;
-  endfunction
+  // The strobe is high in the low half of a decision cycle. Its enable passes a latch that is
+  // closed while clk is low, so it cannot change while the strobe may be high.
+  logic strobe_gate_open;
+  always_latch if (clk) strobe_gate_open = strobe_enable;
+  assign strobe = strobe_gate_open & ~clk;
 
-  logic [4:1] estimate_bits;
-  logic signed [WIDTH-1:0] conversion_value;
-  logic signed [WIDTH-1:0] corrected, shifted;
-  logic [10:0] final_bits;
-  assign final_bits = {bits[10:1], dec};
-  assign conversion_value = raw_value(final_bits) + correction(final_bits);
-  assign corrected = conversion_value - offset;
-  assign shifted = corrected + MIDSCALE;
+  // Repeats
+  logic [2:0] shift;
+  logic [5:0] last_repeat;
+  logic last_of_repeats;
+  assign shift = {averaging, 1'b0};
+  assign last_repeat = 6'((7'd1 << shift) - 7'd1);
+  assign last_of_repeats = repeat_count == last_repeat;
 
-  // Error code of the bit under measurement, from the summed residues
-  logic signed [WIDTH-1:0] residue_mean, error_now;
-  logic signed [11:0] sum_n_final;
-  assign sum_n_final = sum_n + estimate({estimate_bits[4:1], dec});
-  assign residue_mean = (WIDTH'(sum_p - sum_n_final) * 2 + $signed({1'b0, repeats >> 1})) >>> shift;
-  assign error_now = residue_mean - ((error_sum + 1) >>> 1);
+  logic [3:0] msb;
+  assign msb = 4'd9 - {1'b0, bit_index};
+
+  // Estimation step: decisions at the ends of cycles 5 to 9 weigh 4, 2, 1, 0.5 and 0.25 LSB
+  logic signed [RESIDUE_WIDTH-1:0] estimate_weight;
+  always_comb
+    case (step)
+      4'd5: estimate_weight = 16;
+      4'd6: estimate_weight = 8;
+      4'd7: estimate_weight = 4;
+      4'd8: estimate_weight = 2;
+      default: estimate_weight = 1;
+    endcase
+
+  // The p sub-measurement adds its estimate and the n one subtracts it
+  logic signed [RESIDUE_WIDTH-1:0] residue_next;
+  assign residue_next = residue_sum + ((dec ^ side_n) ? estimate_weight : -estimate_weight);
+
+  // Top-down recursion, E_i = (m_p - m_n)/4 - (E_9 + ... + E_i+1)/2, both halves rounded up
+  logic signed [RESIDUE_WIDTH+1:0] residue_mean;
+  logic signed [CODE_WIDTH-1:0] error_new;
+  assign residue_mean = ((RESIDUE_WIDTH + 2)'(residue_sum) * 2 + ((RESIDUE_WIDTH + 2)'(1) <<< shift >>> 1)) >>> shift;
+  assign error_new = CODE_WIDTH'(residue_mean - ((error_sum + 1) >>> 1));
+
+  // Error code of the MSB decided in this cycle
+  logic signed [CODE_WIDTH-1:0] error_now;
+  always_comb
+    case (step)
+      4'd4: error_now = error_code[9];
+      4'd5: error_now = error_code[8];
+      4'd6: error_now = error_code[7];
+      4'd7: error_now = error_code[6];
+      4'd8: error_now = error_code[5];
+      default: error_now = error_code[4];
+    endcase
+
+  logic signed [ACC_WIDTH-1:0] correction_base, correction_next;
+  assign correction_base = step == 4'd4 ? '0 : correction;
+  assign correction_next = correction_base + (dec ? ACC_WIDTH'(error_now) : -ACC_WIDTH'(error_now));
+
+  // Value of a conversion in cycle 15: (code_raw - 1023.5)/2 plus the correction, less the offset
+  logic signed [VALUE_WIDTH-1:0] corrected, shifted;
+  assign corrected = $signed({2'b0, bits, 4'b0}) - VALUE_WIDTH'(16376) + correction - offset;
+  assign shifted = corrected + VALUE_WIDTH'(512 * 32);
+
+  logic signed [OFFSET_SUM_WIDTH-1:0] offset_total;
+  assign offset_total = offset_sum + corrected;
 
   // Driver levels: hi = Vref, lo = ground, neither = Vcm
   task automatic set_vcm();
@@ -111,9 +135,6 @@ module rufsar_ctrl (
     hi_n <= '0;
     lo_n <= '0;
   endtask
-
-  logic [3:0] msb;
-  assign msb = 4'd9 - {1'b0, bit_index};
 
   // Precharge of a sub-measurement: C_i of the side at ground, C_(i-1) to C0 at Vref, the rest at ground
   task automatic precharge(input logic [3:0] bit_number, input logic n_side);
@@ -126,86 +147,25 @@ module rufsar_ctrl (
     lo_n <= n_side ? ~lower : '1;
   endtask
 
+  // Conversion group
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      phase <= OFFSET;
+      phase <= MEASURE;
       step <= '0;
-      repeat_count <= '0;
-      bit_index <= '0;
-      side_n <= 1'b0;
       bits <= '0;
-      estimate_bits <= '0;
-      sum_p <= '0;
-      sum_n <= '0;
-      error_sum <= '0;
-      offset_sum <= '0;
-      offset <= '0;
-      for (int i = 4; i <= 9; i++) begin
-        error_code[i] <= '0;
-        ones[i] <= '0;
-      end
+      correction <= '0;
       sample <= 1'b0;
-      top_vcm <= 1'b1;
       strobe_enable <= 1'b0;
-      set_vcm();
+      precharge(4'd9, 1'b0);
       code <= '0;
       code_raw <= '0;
       valid <= 1'b0;
       cal_done <= 1'b0;
-      cal_overrange <= 1'b0;
     end else begin
       valid <= 1'b0;
       step <= step + 4'd1;
 
       case (phase)
-        // Conversion: track in 0-3, b9 in 4, C9..C1 switched after b9..b1, C0 after b0,
-        // b(-1) read at the end of 14. The offset conversions precharge with top_vcm instead.
-        OFFSET, CONVERT:
-          if (step == 4'd3) begin
-            sample <= 1'b0;
-            top_vcm <= 1'b0;
-            strobe_enable <= 1'b1;
-          end else if (step >= 4'd4 && step <= 4'd12) begin
-            bits[14-step] <= dec;
-            if (dec) begin
-              lo_p[13-step] <= 1'b1;
-              hi_n[13-step] <= 1'b1;
-            end else begin
-              hi_p[13-step] <= 1'b1;
-              lo_n[13-step] <= 1'b1;
-            end
-          end else if (step == 4'd13) begin
-            bits[1] <= dec;
-            if (dec) lo_p[0] <= 1'b1;
-            else hi_p[0] <= 1'b1;
-          end else if (step == 4'd14) begin
-            strobe_enable <= 1'b0;
-            set_vcm();
-            bits <= '0;
-            if (phase == CONVERT) begin
-              code_raw <= final_bits;
-              valid <= 1'b1;
-              if (!corr_en) code <= final_bits[10:1];
-              else if (shifted < 0) code <= '0;
-              else if (shifted >= CODE_TOP) code <= 10'd1023;
-              else code <= 10'(shifted >>> FRAC);
-            end else begin
-              offset_sum <= offset_sum + raw_value(final_bits);
-              for (int i = 4; i <= 9; i++) ones[i] <= ones[i] + 7'(final_bits[i+1]);
-              step <= '0;
-              if (repeat_count + 7'd1 == repeats) begin
-                repeat_count <= '0;
-                phase <= MEASURE;
-                precharge(4'd9, 1'b0);
-              end else begin
-                repeat_count <= repeat_count + 7'd1;
-                top_vcm <= 1'b1;
-              end
-            end
-          end else if (step == 4'd15) begin
-            sample <= 1'b1;
-          end
-
         // Sub-measurement: precharge 0-3, release at the end of 3, switch at the end of 4,
         // C3, C2, C1 and C0 of the lower side after decisions 1 to 4, decision 5 read at the end of 9
         MEASURE:
@@ -221,7 +181,7 @@ module rufsar_ctrl (
               lo_p <= ~(10'd1 << msb);
             end
           end else if (step >= 4'd5 && step <= 4'd7) begin
-            estimate_bits[9-step] <= dec;
+            bits[9-step] <= dec;
             if (dec) begin
               hi_n[8-step] <= 1'b1;
               lo_n[8-step] <= 1'b0;
@@ -230,58 +190,117 @@ module rufsar_ctrl (
               lo_p[8-step] <= 1'b0;
             end
           end else if (step == 4'd8) begin
-            estimate_bits[1] <= dec;
+            bits[1] <= dec;
             if (dec) lo_n[0] <= 1'b0;
             else lo_p[0] <= 1'b0;
           end else if (step == 4'd9) begin
             strobe_enable <= 1'b0;
             step <= '0;
-
-            // Five alike decisions put the residue at the end of the +-7.75 LSB range, where it may
-            // have been clipped. We flag it until the next reset.
-            if (&{estimate_bits[4:1], dec} || ~|{estimate_bits[4:1], dec}) cal_overrange <= 1'b1;
-
-            if (side_n) sum_n <= sum_n_final;
-            else sum_p <= sum_p + estimate({estimate_bits[4:1], dec});
-            if (repeat_count + 7'd1 != repeats) begin
-              repeat_count <= repeat_count + 7'd1;
-              precharge(msb, side_n);
-            end else if (!side_n) begin
-              repeat_count <= '0;
-              side_n <= 1'b1;
-              precharge(msb, 1'b1);
-            end else begin
-              repeat_count <= '0;
-              side_n <= 1'b0;
-              error_code[msb] <= error_now;
-              error_sum <= error_sum + error_now;
-              sum_p <= '0;
-              sum_n <= '0;
-              bit_index <= bit_index + 3'd1;
-              if (msb == 4'd4) begin
-                phase <= SETTLE_OS;
-                top_vcm <= 1'b0;
-                set_vcm();
-              end else begin
-                precharge(msb - 4'd1, 1'b0);
-              end
+            if (!last_of_repeats) precharge(msb, side_n);
+            else if (!side_n) precharge(msb, 1'b1);
+            else if (msb != 4'd4) precharge(msb - 4'd1, 1'b0);
+            else begin
+              phase <= OFFSET;
+              top_vcm <= 1'b1;
+              set_vcm();
             end
           end
 
-        // Offset: the offset conversions' mean corrected value, E_i added one bit a cycle
-        SETTLE_OS:
-          if (step <= 4'd5) begin
-            offset_sum <= offset_sum + error_code[9-step] * $signed({1'b0, ones[9-step], 1'b0} - {2'b0, repeats});
-          end else if (step == 4'd6) begin
-            offset <= WIDTH'((offset_sum + $signed({1'b0, repeats >> 1})) >>> shift);
-            cal_done <= 1'b1;
+        // Conversion: track (or precharge for an offset conversion) in 0-3, b9 in 4, C9..C1
+        // switched after b9..b1, C0 after b0, b(-1) read at the end of 14, the value formed in 15
+        OFFSET, CONVERT:
+          if (step == 4'd3) begin
+            sample <= 1'b0;
+            top_vcm <= 1'b0;
+            strobe_enable <= 1'b1;
+          end else if (step >= 4'd4 && step <= 4'd14) begin
+            bits[14-step] <= dec;
+            if (step <= 4'd9) correction <= correction_next;
+            if (step <= 4'd12) begin
+              if (dec) begin
+                lo_p[13-step] <= 1'b1;
+                hi_n[13-step] <= 1'b1;
+              end else begin
+                hi_p[13-step] <= 1'b1;
+                lo_n[13-step] <= 1'b1;
+              end
+            end else if (step == 4'd13) begin
+              if (dec) lo_p[0] <= 1'b1;
+              else hi_p[0] <= 1'b1;
+            end else begin
+              strobe_enable <= 1'b0;
+              set_vcm();
+            end
           end else if (step == 4'd15) begin
-            phase <= CONVERT;
-            sample <= 1'b1;
+            if (phase == CONVERT) begin
+              code_raw <= bits;
+              valid <= 1'b1;
+              if (!corr_en) code <= bits[10:1];
+              else if (shifted < 0) code <= '0;
+              else if (shifted >= VALUE_WIDTH'(1024 * 32)) code <= 10'd1023;
+              else code <= 10'(shifted >>> 5);
+              sample <= 1'b1;
+            end else if (last_of_repeats) begin
+              phase <= CONVERT;
+              cal_done <= 1'b1;
+              sample <= 1'b1;
+            end else begin
+              top_vcm <= 1'b1;
+            end
           end
 
-        default: phase <= OFFSET;
+        default: phase <= MEASURE;
       endcase
+    end
+  end
+
+  // Calibration group
+  always_ff @(posedge cal_clk) begin
+    if (!rst_n) begin
+      averaging <= cal_avg;
+      repeat_count <= '0;
+      bit_index <= '0;
+      side_n <= 1'b0;
+      code_due <= 1'b0;
+      residue_sum <= '0;
+      error_sum <= '0;
+      for (int i = 4; i <= 9; i++) error_code[i] <= '0;
+      offset_sum <= '0;
+      offset <= '0;
+      cal_overrange <= 1'b0;
+    end else begin
+      // A bit's code is stored at the edge after its last decision. The codes shift up as each
+      // comes in, so E_9 reaches error_code[9] when E_4 is stored.
+      if (code_due && step == 4'd0) begin
+        code_due <= 1'b0;
+        error_code[4] <= error_new;
+        for (int i = 5; i <= 9; i++) error_code[i] <= error_code[i-1];
+        error_sum <= error_sum + error_new;
+        residue_sum <= '0;
+        if (bit_index != 3'd5) bit_index <= bit_index + 3'd1;
+      end
+
+      if (phase == MEASURE && step >= 4'd5) begin
+        residue_sum <= residue_next;
+        if (step == 4'd9) begin
+          // Five alike decisions put the residue at the end of the +-7.75 LSB range, where it may
+          // have been clipped. We flag it until the next reset.
+          if (&{bits[4:1], dec} || ~|{bits[4:1], dec}) cal_overrange <= 1'b1;
+
+          repeat_count <= last_of_repeats ? '0 : repeat_count + 6'd1;
+          if (last_of_repeats) begin
+            side_n <= ~side_n;
+            code_due <= side_n;
+          end
+        end
+      end
+
+      if (phase == OFFSET && step == 4'd15) begin
+        offset_sum <= offset_total;
+        repeat_count <= last_of_repeats ? '0 : repeat_count + 6'd1;
+        if (last_of_repeats)
+          offset <= OFFSET_WIDTH'((offset_total + ((OFFSET_SUM_WIDTH'(1) <<< shift) >>> 1)) >>> shift);
+      end
     end
   end
 

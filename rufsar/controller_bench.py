@@ -15,7 +15,7 @@ from rufsar.cdac_netlist import units
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 10
 UNIT = 2.645e-15
-TESTBENCH_RESET_CYCLES = 4              # RESET_CYCLES in tb/rufsar_ctrl_tb.sv
+RESET_CYCLES = 4
 CONVERSION_CYCLES = schedule.CONVERSION_EDGES
 
 # Skewed array: every unit drawn on its own at 3% sigma, one fixed seed
@@ -92,26 +92,32 @@ def converts(inputs, correct=True):
     return [f"convert {float(value)!r} {int(correct)}" for value in inputs]
 
 
+def calibrate(averaging, interrupt=0, reset_cycles=RESET_CYCLES):
+    """Plan line: rst_n low for reset_cycles edges, then the phase at K = 4^averaging, with a
+    reset `interrupt` cycles after the release (0 for none)."""
+    return f"calibrate {averaging} {interrupt} {reset_cycles}"
+
+
 def cases():
     skewed = skewed_units()
     cases = []
 
     config = array_config(skewed)
-    plan = ["calibrate 0 0", *converts(ramp_inputs(config)), *converts(range_inputs(config)),
+    plan = [calibrate(0), *converts(ramp_inputs(config)), *converts(range_inputs(config)),
             *converts(ramp_inputs(config), correct=False)]
     cases.append(Case("skew_k1", config, plan))
 
     # K of 4, 16 and 64 with comparator noise, so the repeats differ
     for averaging in (1, 2, 3):
         config = array_config(skewed, noise_lsb=NOISE_LSB)
-        plan = ["error_tolerance 0.375", "offset_tolerance 0.5", "code_tolerance 2", f"calibrate {averaging} 0",
+        plan = ["error_tolerance 0.375", "offset_tolerance 0.5", "code_tolerance 2", calibrate(averaging),
                 *converts([0.0, 250 * lsb_volts(config), -250 * lsb_volts(config)])]
         cases.append(Case(f"skew_k{4 ** averaging}", config, plan))
 
     # Offset near zero with noise, so the offset conversions straddle bit 9's transition and
     # their mean takes its rounding
     config = array_config(skewed, offset_lsb=0.05, noise_lsb=NOISE_LSB)
-    plan = ["error_tolerance 0.375", "offset_tolerance 0.5", "code_tolerance 2", "calibrate 2 0", *converts([0.0])]
+    plan = ["error_tolerance 0.375", "offset_tolerance 0.5", "code_tolerance 2", calibrate(2), *converts([0.0])]
     cases.append(Case("offset_dither", config, plan))
 
     # One extra unit on C_p9 gives E_9 = 0.25, E_8 = -0.125 and E_7 = -0.0625 LSB. With 0.2 LSB
@@ -120,29 +126,49 @@ def cases():
     extra = nominal_units()
     extra["p"][9] += 1
     config = array_config(extra, offset_lsb=0.2)
-    cases.append(Case("unit_p9", config, ["error_tolerance 0.03125", "calibrate 0 0",
+    cases.append(Case("unit_p9", config, ["error_tolerance 0.03125", calibrate(0),
                                           *converts([0.0, 300 * lsb_volts(config)])]))
 
+    # Offsets of 3 LSB either way at K = 1 and K = 64: the offset, the codes and both ends of the range
     for sign, label in ((1, "plus"), (-1, "minus")):
         config = array_config(skewed, offset_lsb=3.0 * sign)
-        plan = ["calibrate 0 0", *converts([0.0, 0.0]), *converts(range_inputs(config))]
+        plan = [calibrate(0), *converts([0.0, 0.0]), *converts(range_inputs(config))]
         cases.append(Case(f"offset_{label}3", config, plan))
+        plan = [calibrate(3), *converts([0.0, 0.0]), *converts(range_inputs(config))]
+        cases.append(Case(f"offset_{label}3_k64", config, plan))
 
     config = array_config(skewed)
-    plan = ["calibrate 0 0", *converts([0.0]), "calibrate 1 0", *converts([0.0]), "calibrate 0 0",
+    plan = [calibrate(0), *converts([0.0]), calibrate(1), *converts([0.0]), calibrate(0),
             *converts([0.0])]
     cases.append(Case("averaging_change", config, plan))
 
     # Resets in the third conversion, in a sub-measurement of bit 6 and in the third offset conversion
     config = array_config(skewed)
     calibration = schedule.calibration_edges(1) - 1
+    third_offset = schedule.offset_conversion_start(2, 1) + 1
     conversions = converts([0.0, 200 * lsb_volts(config), -200 * lsb_volts(config)])
-    plan = ["calibrate 1 0", "keep", *conversions,
-            f"calibrate 1 {calibration + 2 * CONVERSION_CYCLES + 9}", *conversions,
-            "calibrate 1 0", "same", *conversions,
-            "calibrate 1 300", "calibrate 1 0", "same",
-            "calibrate 1 37", "calibrate 1 0", "same", *conversions]
+    plan = [calibrate(1), "keep", *conversions,
+            calibrate(1, calibration + 2 * CONVERSION_CYCLES + 9), *conversions,
+            calibrate(1), "same", *conversions,
+            calibrate(1, 300), calibrate(1), "same",
+            calibrate(1, third_offset + 5), calibrate(1), "same", *conversions]
     cases.append(Case("reset_restart", config, plan))
+
+    # cal_avg moved during the phase, from 1 to 0 in bit 7 and from 0 to 3 in bit 6: the phase
+    # keeps the first K, which the testbench follows cycle by cycle, and gives the first K's codes
+    config = array_config(skewed)
+    plan = [calibrate(1), "keep", *converts([0.0]),
+            "change_avg 320 0", calibrate(1), "same", *converts([0.0, 200 * lsb_volts(config)]),
+            calibrate(0), "keep", "change_avg 60 3", calibrate(0), "same", *converts([0.0])]
+    cases.append(Case("averaging_held", config, plan))
+
+    # A reset of one edge after cal_done, with cal_avg changed in it: the next phase runs at the
+    # new K from bit 9 with no code left over. Noise makes the codes depend on K.
+    config = array_config(skewed, noise_lsb=NOISE_LSB)
+    plan = ["error_tolerance 0.375", "offset_tolerance 0.5", "code_tolerance 2", calibrate(1), *converts([0.0]),
+            calibrate(2, reset_cycles=1), *converts([0.0, 250 * lsb_volts(config)]),
+            calibrate(0, reset_cycles=1), *converts([0.0])]
+    cases.append(Case("one_edge_reset", config, plan))
 
     # C9 eight units short on both sides: bit 9's residues sit past -7.75 LSB on p and past
     # +7.75 LSB on n, and at K = 64 the sums reach -1984 and +1984 quarter LSB
@@ -150,7 +176,7 @@ def cases():
     short["p"][9] -= 8
     short["n"][9] -= 8
     config = array_config(short)
-    cases.append(Case("overrange", config, ["calibrate 3 0", *converts([0.0]), "calibrate 0 0",
+    cases.append(Case("overrange", config, [calibrate(3), *converts([0.0]), calibrate(0),
                                             *converts([0.0])]))
     return cases
 
@@ -158,22 +184,22 @@ def cases():
 def minimum_checks(plan):
     """Two checks a clock cycle that the testbench follows, counted from the plan."""
     cycles = 0
-    segment = None                      # [planned cycles after release, interrupt]
+    segment = None                      # [reset cycles, planned cycles after release, interrupt]
 
     def close():
         if segment is not None:
-            planned, interrupt = segment
-            return TESTBENCH_RESET_CYCLES + (min(planned, interrupt - 1) if interrupt else planned)
+            reset_cycles, planned, interrupt = segment
+            return reset_cycles + (min(planned, interrupt - 1) if interrupt else planned)
         return 0
 
     for line in plan:
         words = line.split()
         if words[0] == "calibrate":
             cycles += close()
-            averaging, interrupt = int(words[1]), int(words[2])
-            segment = [schedule.calibration_edges(averaging) - 1, interrupt]
+            averaging, interrupt, reset_cycles = map(int, words[1:4])
+            segment = [reset_cycles, schedule.calibration_edges(averaging) - 1, interrupt]
         elif words[0] == "convert" and segment is not None:
-            segment[0] += CONVERSION_CYCLES
+            segment[1] += CONVERSION_CYCLES
     cycles += close()
     return 2 * cycles
 

@@ -12,17 +12,52 @@ DC_SPAN = 0.9
 TOP_CAPACITANCE = 0.15e-12              # C_top budget a side, for the input range only
 
 
+SUB_MEASUREMENT_EDGES = 10
+MEASURED_BITS = tuple(range(9, 3, -1))
+
+
+def repeats(averaging=0):
+    """K, the number of repeats of each sub-measurement and offset conversion."""
+    return 4 ** averaging
+
+
 def calibration_edges(averaging=0):
-    """Edges after the first one with rst_n high until the first conversion tracks:
-    K offset conversions of 15, 12 x K sub-measurements of 10, and 16 to settle the offset."""
-    repeats = 4 ** averaging
-    return 15 * repeats + 12 * 10 * repeats + 16
+    """Edges of the error-code phase, counted from the first one with rst_n high: 12 x K
+    sub-measurements of 10 edges, then K offset conversions of 16. The last of them writes the
+    offset, raises cal_done and starts the first conversion's tracking."""
+    return (len(MEASURED_BITS) * 2 * SUB_MEASUREMENT_EDGES + CONVERSION_EDGES) * repeats(averaging)
 
 
 def edge(index):
     """Time of the index-th rising clock edge with rst_n high."""
     first = FIRST_EDGE + CLOCK * np.ceil((RESET_RELEASE - FIRST_EDGE) / CLOCK)
     return first + index * CLOCK
+
+
+def sub_measurement_start(bit, side, number=0, averaging=0):
+    """Edge that starts the precharge of repeat `number` of bit's p or n sub-measurement.
+    The first one starts at edge -1, the last edge with rst_n low."""
+    if bit not in MEASURED_BITS or side not in ("p", "n") or not 0 <= number < repeats(averaging):
+        raise ValueError(f"no sub-measurement of bit {bit}, side {side}, repeat {number} at K = {repeats(averaging)}")
+    index = (MEASURED_BITS.index(bit) * 2 + (side == "n")) * repeats(averaging) + number
+    return SUB_MEASUREMENT_EDGES * index - 1
+
+
+def error_code_edge(bit, averaging=0):
+    """Edge at which bit's error code is stored, the one after its last n sub-measurement."""
+    return sub_measurement_start(bit, "n", repeats(averaging) - 1, averaging) + SUB_MEASUREMENT_EDGES + 1
+
+
+def offset_conversion_start(number, averaging=0):
+    """Edge that starts the precharge of offset conversion `number`."""
+    if not 0 <= number < repeats(averaging):
+        raise ValueError(f"no offset conversion {number} at K = {repeats(averaging)}")
+    return len(MEASURED_BITS) * 2 * SUB_MEASUREMENT_EDGES * repeats(averaging) + CONVERSION_EDGES * number - 1
+
+
+def cal_done_edge(averaging=0):
+    """Edge that writes the offset and raises cal_done."""
+    return calibration_edges(averaging) - 1
 
 
 def conversion_start(number, averaging=0):
@@ -33,6 +68,11 @@ def conversion_start(number, averaging=0):
 def sampling_instant(number, averaging=0):
     """Edge at which conversion number samples."""
     return conversion_start(number, averaging) + 4
+
+
+def conversion_end(number, averaging=0):
+    """Edge at which conversion number's code and valid are registered, the end of its cycle 15."""
+    return conversion_start(number, averaging) + CONVERSION_EDGES
 
 
 def full_scale(vref, array_capacitance, top_capacitance=TOP_CAPACITANCE):

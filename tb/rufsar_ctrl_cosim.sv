@@ -44,7 +44,9 @@ module rufsar_ctrl_cosim (
       .valid,
       .code,
       .code_raw,
-      .bit_index(ctrl.bit_index),
+      .code_store(ctrl.rst_n && ctrl.code_due && ctrl.step == 4'd0),
+      .code_bit(4'd9 - {1'b0, ctrl.bit_index}),
+      .code_new(ctrl.error_new),
       .error_9(ctrl.error_code[9]),
       .error_8(ctrl.error_code[8]),
       .error_7(ctrl.error_code[7]),
@@ -52,7 +54,7 @@ module rufsar_ctrl_cosim (
       .error_5(ctrl.error_code[5]),
       .error_4(ctrl.error_code[4]),
       .offset(ctrl.offset),
-      .conversion_end(ctrl.phase == ctrl.CONVERT && ctrl.step == 4'd14),
+      .conversion_end(ctrl.phase == ctrl.CONVERT && ctrl.step == 4'd15),
       .corrected(ctrl.corrected)
   );
 

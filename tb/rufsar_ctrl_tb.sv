@@ -4,7 +4,6 @@
 module rufsar_ctrl_tb;
 
   localparam real PERIOD = 62.5;
-  localparam int RESET_CYCLES = 4;
   localparam int BITS = 10;
   localparam int MAX_REPEATS = 64;
   localparam int REPORTED_FAILURES = 30;
@@ -162,21 +161,37 @@ module rufsar_ctrl_tb;
     return raw;
   endfunction
 
+  // Results of our own arithmetic, in 1/32 LSB
+  int offset_bits [0:MAX_REPEATS-1];
+  int sum_side [0:1];
+  int error_ref [4:9];
+  int offset_ref;
+  bit calibrated;
+
   // Expected levels of the cycle under way
   logic e_sample, e_top_vcm, e_strobe, e_valid, e_cal_done, e_overrange;
   logic [9:0] e_hi_p, e_lo_p, e_hi_n, e_lo_n;
-  bit cal_done_may_rise;
-  logic cal_done_seen;
   logic decision;                     // read by the controller at the end of the cycle
   int cycles_since_release;
   int interrupt_at;                   // cycle after release at which reset comes, 0 for none
+  int change_at;                      // cycle after release at which cal_avg changes, 0 for none
+  int change_to;
+  int pending_change_at = 0;          // set by the plan for the next calibration
+  int pending_change_to = 0;
   bit aborted;
 
-  // Checks that fall due one cycle after the controller stores a result
+  // Checks that fall due after the controller stores a result: the p residue sum in the next
+  // cycle, an error code two cycles on, and the offset and a conversion's code in the cycle
+  // that follows the conversion
   bit sum_due;
   int sum_expected;
-  int error_due;
+  int error_due, error_wait;
   int error_expected;
+  bit offset_due;
+  bit result_due;
+  logic [10:0] result_raw;
+  logic [9:0] result_code;
+  bit result_correct;
 
   function automatic logic signed [17:0] stored_error(input int i);
     case (i)
@@ -199,6 +214,7 @@ module rufsar_ctrl_tb;
   // One clock cycle: levels in the high half, the strobe in the low half, the decision at its end
   task automatic cycle();
     logic [46:0] seen, wanted;
+    logic signed [17:0] stored;
     if (aborted) return;
     @(posedge clk);
     cycles_since_release++;
@@ -210,11 +226,10 @@ module rufsar_ctrl_tb;
       $display("info %s reset at %0.1f ns, cycle %0d after release", case_name, $realtime, cycles_since_release);
       return;
     end
-
-    if (cal_done_may_rise) begin
-      // Once up, cal_done stays up
-      e_cal_done = cal_done_seen === 1'b1 || cal_done === 1'b1;
-      cal_done_seen = e_cal_done;
+    if (change_at != 0 && cycles_since_release == change_at) begin
+      cal_avg = 2'(change_to);
+      $display("info %s cal_avg changed to %0d at %0.1f ns, cycle %0d after release", case_name, change_to,
+               $realtime, cycles_since_release);
     end
     // The last bit flags a plate driven to Vref and ground at once
     seen = {sample, top_vcm, strobe, valid, cal_done, cal_overrange, hi_p, lo_p, hi_n, lo_n,
@@ -226,13 +241,30 @@ module rufsar_ctrl_tb;
 
     if (sum_due) begin
       sum_due = 0;
-      if (!check(!$isunknown(ctrl.sum_p) && ctrl.sum_p == sum_expected))
-        report($sformatf("sum of the p sub-measurements %0d, want %0d", ctrl.sum_p, sum_expected));
+      if (!check(!$isunknown(ctrl.residue_sum) && ctrl.residue_sum == sum_expected))
+        report($sformatf("sum of the p sub-measurements %0d, want %0d", ctrl.residue_sum, sum_expected));
     end
-    if (error_due != 0) begin
-      if (!check(!$isunknown(stored_error(error_due)) && stored_error(error_due) == error_expected))
-        report($sformatf("E_%0d stored as %0d/32, want %0d/32", error_due, stored_error(error_due), error_expected));
+    // The newest code sits in the lowest register until the next one pushes it up
+    if (error_due != 0) error_wait--;
+    if (error_due != 0 && error_wait == 0) begin
+      stored = stored_error(4);
+      if (!check(!$isunknown(stored) && stored == error_expected))
+        report($sformatf("E_%0d stored as %0d/32, want %0d/32", error_due, stored, error_expected));
       error_due = 0;
+    end
+    if (offset_due) begin
+      offset_due = 0;
+      if (!check(!$isunknown(ctrl.offset) && ctrl.offset == offset_ref))
+        report($sformatf("offset %0d/32, want %0d/32", ctrl.offset, offset_ref));
+      for (int i = 4; i <= 9; i++)
+        if (!check(!$isunknown(stored_error(i)) && stored_error(i) == error_ref[i]))
+          report($sformatf("E_%0d held as %0d/32 after cal_done, want %0d/32", i, stored_error(i), error_ref[i]));
+    end
+    if (result_due) begin
+      result_due = 0;
+      if (!check(code_raw === result_raw && code === result_code))
+        report($sformatf("code %0d code_raw %0d, want %0d and %0d (corr_en %0d)", code, code_raw, result_code,
+                         result_raw, result_correct));
     end
 
     #(PERIOD / 2);
@@ -242,11 +274,6 @@ module rufsar_ctrl_tb;
   endtask
 
   // Reference arithmetic, in 1/32 LSB
-  int offset_bits [0:MAX_REPEATS-1];
-  int sum_side [0:1];
-  int error_ref [4:9];
-  int offset_ref;
-  bit calibrated;
 
   function automatic int raw_value_32(input logic [10:0] raw);
     return 16 * int'(raw) - 16376;
@@ -285,19 +312,23 @@ module rufsar_ctrl_tb;
     set_drivers('0, '0, '0, '0);
   endtask
 
-  // Offset conversion: top plates on Vcm, every bottom plate on Vcm
-  task automatic offset_conversion(input int repeat_number, input int precharge_cycles);
+  // Offset conversion: top plates on Vcm, every bottom plate on Vcm, then the adder's cycle
+  task automatic offset_conversion(input int repeat_number);
     logic [10:0] raw;
     e_top_vcm = 1'b1;
     set_drivers('0, '0, '0, '0);
-    repeat (precharge_cycles) cycle();
+    repeat (4) cycle();
     e_top_vcm = 1'b0;
     decisions(raw);
     offset_bits[repeat_number] = raw;
+    cycle();
+    if (!aborted && !check(!$isunknown(ctrl.corrected) && ctrl.corrected == raw_value_32(raw) + correction_32(raw)))
+      report($sformatf("offset conversion %0d: corrected value %0d/32, want %0d/32", repeat_number, ctrl.corrected,
+                       raw_value_32(raw) + correction_32(raw)));
   endtask
 
   // Sub-measurement of bit i on one side: precharge, release, switch and five decisions
-  task automatic sub_measurement(input int i, input int side, output int estimate);
+  task automatic sub_measurement(input int i, input int side, input int precharge_cycles, output int estimate);
     logic [9:0] lower;
     logic [4:0] picked;
     int weight_quarter;
@@ -306,7 +337,7 @@ module rufsar_ctrl_tb;
     if (side == 0) set_drivers(lower, ~lower, '0, '1);
     else set_drivers('0, '1, lower, ~lower);
     e_top_vcm = 1'b1;
-    repeat (4) cycle();
+    repeat (precharge_cycles) cycle();
     e_top_vcm = 1'b0;
     cycle();
 
@@ -339,20 +370,19 @@ module rufsar_ctrl_tb;
     if (picked == 5'b11111 || picked == 5'b00000) e_overrange = 1'b1;
   endtask
 
-  // Whole error-code phase right after the release of reset, with our own arithmetic
+  // Whole error-code phase right after the release of reset, with our own arithmetic. The
+  // reset's last cycle is the first sub-measurement's cycle 0.
   task automatic calibration(input int repeats);
     int estimate, above, offset_sum;
     logic [10:0] raw;
 
     calibrated = 0;
-    for (int r = 0; r < repeats; r++) offset_conversion(r, r == 0 ? 3 : 4);
-
     above = 0;
     for (int i = 9; i >= 4; i--) begin
       for (int side = 0; side < 2; side++) begin
         sum_side[side] = 0;
         for (int r = 0; r < repeats; r++) begin
-          sub_measurement(i, side, estimate);
+          sub_measurement(i, side, i == 9 && side == 0 && r == 0 ? 3 : 4, estimate);
           sum_side[side] += estimate;
         end
         if (side == 0) begin
@@ -363,28 +393,22 @@ module rufsar_ctrl_tb;
       error_ref[i] = round_half_up(2.0 * (sum_side[0] - sum_side[1]) / repeats) - round_half_up(above / 2.0);
       above += error_ref[i];
       error_due = i;
+      error_wait = 2;
       error_expected = error_ref[i];
     end
 
     offset_sum = 0;
     for (int r = 0; r < repeats; r++) begin
+      offset_conversion(r);
       raw = offset_bits[r];
       offset_sum += raw_value_32(raw) + correction_32(raw);
     end
     offset_ref = round_half_up(real'(offset_sum) / repeats);
-
-    // The offset settles with every plate on Vcm, and cal_done may rise once in here
-    set_drivers('0, '0, '0, '0);
-    cal_done_may_rise = 1;
-    cal_done_seen = 1'b0;
-    repeat (16) cycle();
-    cal_done_may_rise = 0;
-    e_cal_done = 1'b1;
     if (aborted) return;
 
-    if (!check(cal_done === 1'b1)) report("cal_done did not rise before the first conversion");
-    if (!check(!$isunknown(ctrl.offset) && ctrl.offset == offset_ref))
-      report($sformatf("offset %0d/32, want %0d/32", ctrl.offset, offset_ref));
+    // The edge that ends the last offset conversion writes the offset and raises cal_done
+    e_cal_done = 1'b1;
+    offset_due = 1;
     calibrated = 1;
   endtask
 
@@ -422,7 +446,8 @@ module rufsar_ctrl_tb;
   int kept_offset;
   bit kept;
 
-  // One conversion of a differential input (V), checked against our arithmetic and the model
+  // One conversion of a differential input (V), checked against our arithmetic and the model.
+  // Its code and valid come out in the first cycle of the next conversion.
   task automatic conversion(input real differential, input bit correct);
     logic [10:0] raw;
     int value_32, shifted, expected_code, analog_code;
@@ -432,31 +457,29 @@ module rufsar_ctrl_tb;
     vin = vcm - differential / 2.0;
     corr_en = correct;
     e_sample = 1'b1;
-    repeat (4) cycle();
+    e_valid = result_due;
+    cycle();
+    e_valid = 1'b0;
+    repeat (3) cycle();
     e_sample = 1'b0;
     decisions(raw);
+    cycle();
     if (aborted) return;
 
-    // The corrected value before rounding and clamping, while the last decision is at the adder
+    // The corrected value before rounding and clamping, while the adder forms it in cycle 15
     value_32 = raw_value_32(raw) + correction_32(raw) - offset_ref;
     if (!check(!$isunknown(ctrl.corrected) && ctrl.corrected == value_32))
       report($sformatf("corrected value %0d/32, want %0d/32", ctrl.corrected, value_32));
-
-    // The adder's result is out in the cycle that valid marks
-    e_valid = 1'b1;
-    cycle();
-    e_valid = 1'b0;
-    e_sample = 1'b1;
-    if (aborted) return;
 
     shifted = value_32 + 512 * 32;
     if (!correct) expected_code = raw[10:1];
     else if (shifted < 0) expected_code = 0;
     else if (shifted >= 1024 * 32) expected_code = 1023;
     else expected_code = shifted / 32;
-    if (!check(code_raw === raw && code === 10'(expected_code)))
-      report($sformatf("code %0d code_raw %0d, want %0d and %0d (corr_en %0d)", code, code_raw, expected_code, raw,
-                       correct));
+    result_due = 1;
+    result_raw = raw;
+    result_code = 10'(expected_code);
+    result_correct = correct;
 
     // Code that the capacitances give. The raw code saturates once input plus offset leaves the range.
     input_lsb = differential / lsb_volts;
@@ -467,16 +490,26 @@ module rufsar_ctrl_tb;
     if (analog_code < 0) analog_code = 0;
     if (analog_code > 1023) analog_code = 1023;
     $display("code %s input_lsb %0.3f corr_en %0d code_raw %0d code %0d value_32 %0d", case_name, input_lsb, correct,
-             raw, code, value_32);
-    if (correct && !check(int'(code) - analog_code <= code_tolerance && analog_code - int'(code) <= code_tolerance))
-      report($sformatf("code %0d for %0.3f LSB, the capacitances give %0d", code, input_lsb, analog_code));
+             raw, expected_code, value_32);
+    if (correct && !check(expected_code - analog_code <= code_tolerance && analog_code - expected_code <= code_tolerance))
+      report($sformatf("code %0d for %0.3f LSB, the capacitances give %0d", expected_code, input_lsb, analog_code));
     if (noise_volts == 0.0 && !check(raw === predicted_raw(differential)))
       report($sformatf("code_raw %0d for %0.3f LSB, the capacitances give %0d", raw, input_lsb,
                        predicted_raw(differential)));
   endtask
 
-  // Reset held for a few cycles, then the error-code phase
-  task automatic calibrate(input int averaging, input int interrupt);
+  // The cycle after a conversion or a calibration, for the checks that fall due in it
+  task automatic settle();
+    if (aborted || !(result_due || offset_due)) return;
+    e_sample = 1'b1;
+    e_valid = result_due;
+    cycle();
+    e_valid = 1'b0;
+  endtask
+
+  // Reset held for some cycles, then the error-code phase
+  task automatic calibrate(input int averaging, input int interrupt, input int reset_cycles);
+    settle();
     @(posedge clk);
     #(PERIOD / 4);
     rst_n = 1'b0;
@@ -491,14 +524,19 @@ module rufsar_ctrl_tb;
     e_valid = 1'b0;
     e_cal_done = 1'b0;
     e_overrange = 1'b0;
-    set_drivers('0, '0, '0, '0);
+    // Reset leaves the drivers in bit 9's p precharge
+    set_drivers(10'h1ff, 10'h200, '0, '1);
     sum_due = 0;
     error_due = 0;
-    cal_done_may_rise = 0;
-    repeat (RESET_CYCLES) cycle();
+    offset_due = 0;
+    result_due = 0;
+    repeat (reset_cycles) cycle();
 
     rst_n = 1'b1;
     interrupt_at = interrupt;
+    change_at = pending_change_at;
+    change_to = pending_change_to;
+    pending_change_at = 0;
     cycles_since_release = 0;
     calibration(1 << (2 * averaging));
   endtask
@@ -506,7 +544,7 @@ module rufsar_ctrl_tb;
   // Plan
   initial begin
     string path, word;
-    int file, count, averaging, interrupt, correct;
+    int file, count, averaging, interrupt, reset_cycles, correct;
     real differential;
 
     vip = 0.6;
@@ -531,10 +569,15 @@ module rufsar_ctrl_tb;
       end else if (word == "error_tolerance") count = $fscanf(file, "%f", error_tolerance);
       else if (word == "offset_tolerance") count = $fscanf(file, "%f", offset_tolerance);
       else if (word == "code_tolerance") count = $fscanf(file, "%d", code_tolerance);
-      else if (word == "calibrate") begin
-        count = $fscanf(file, "%d %d", averaging, interrupt);
-        if (count != 2 || averaging < 0 || averaging > 3) $fatal(1, "%s: bad calibrate line", path);
-        calibrate(averaging, interrupt);
+      else if (word == "change_avg") begin
+        count = $fscanf(file, "%d %d", pending_change_at, pending_change_to);
+        if (count != 2 || pending_change_at < 1 || pending_change_to < 0 || pending_change_to > 3)
+          $fatal(1, "%s: bad change_avg line", path);
+      end else if (word == "calibrate") begin
+        count = $fscanf(file, "%d %d %d", averaging, interrupt, reset_cycles);
+        if (count != 3 || averaging < 0 || averaging > 3 || reset_cycles < 1)
+          $fatal(1, "%s: bad calibrate line", path);
+        calibrate(averaging, interrupt, reset_cycles);
         if (calibrated && !aborted) judge_calibration();
       end else if (word == "convert") begin
         count = $fscanf(file, "%f %d", differential, correct);
@@ -556,6 +599,7 @@ module rufsar_ctrl_tb;
               report($sformatf("E_%0d %0d/32 after the reset, %0d/32 undisturbed", i, error_ref[i], kept_error[i]));
         end
       end else if (word == "end") begin
+        settle();
         $display("case %s checks %0d failures %0d", case_name, checks, failures);
         $finish;
       end else $fatal(1, "%s: unknown command %s", path, word);

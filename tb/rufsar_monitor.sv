@@ -8,42 +8,31 @@ module rufsar_monitor (
     input logic               valid,
     input logic [9:0]         code,
     input logic [10:0]        code_raw,
-    input logic [2:0]         bit_index,
-    input logic signed [17:0] error_9,
-    input logic signed [17:0] error_8,
-    input logic signed [17:0] error_7,
-    input logic signed [17:0] error_6,
-    input logic signed [17:0] error_5,
-    input logic signed [17:0] error_4,
-    input logic signed [17:0] offset,
+    input logic               code_store,
+    input logic [3:0]         code_bit,
+    input logic signed [9:0]  code_new,
+    input logic signed [9:0]  error_9,
+    input logic signed [9:0]  error_8,
+    input logic signed [9:0]  error_7,
+    input logic signed [9:0]  error_6,
+    input logic signed [9:0]  error_5,
+    input logic signed [9:0]  error_4,
+    input logic signed [15:0] offset,
     input logic               conversion_end,
-    input logic signed [17:0] corrected
+    input logic signed [16:0] corrected
 );
-
-  logic signed [17:0] errors [4:9];
-  assign errors[9] = error_9;
-  assign errors[8] = error_8;
-  assign errors[7] = error_7;
-  assign errors[6] = error_6;
-  assign errors[5] = error_5;
-  assign errors[4] = error_4;
 
   always @(posedge cal_done)
     $display(`RUFSAR_CAL_LINE, $realtime, error_9, error_8, error_7, error_6, error_5, error_4, offset);
 
-  // Each error code, one clock after it is stored. A reset brings bit_index back to 0,
-  // which stores no code.
-  logic [2:0] reported = '0;
+  // Each error code at the edge that stores it. The inputs are read in the active region of the
+  // edge, before the controller's registers move, so they describe the store that the edge makes.
   always @(posedge clk)
-    if (bit_index != reported) begin
-      reported <= bit_index;
-      if (bit_index != 0) $display(`RUFSAR_ERROR_LINE, 10 - bit_index, $realtime, errors[10-bit_index]);
-    end
+    if (code_store === 1'b1) $display(`RUFSAR_ERROR_LINE, code_bit, $realtime, code_new);
 
-  // Corrected value at 1/32 LSB, before rounding and clamping. It is read in the active
-  // region of the edge that ends the conversion, before the controller's registers move,
-  // so it is the value that code was made from.
-  logic signed [17:0] corrected_32;
+  // Corrected value at 1/32 LSB, before rounding and clamping, read in the same way at the edge
+  // that ends the conversion, so it is the value that code was made from
+  logic signed [16:0] corrected_32;
   always @(posedge clk) if (conversion_end) corrected_32 = corrected;
 
   always @(posedge valid) $display(`RUFSAR_CODE_LINE, $realtime, code, code_raw, corrected_32);

@@ -34,24 +34,30 @@ def test_a_missing_or_garbled_summary_fails(text):
 
 
 def test_minimum_checks_follow_the_schedule():
-    # Four reset cycles, 150 cycles of calibration at K = 1 and 16 a conversion, two checks each
-    assert controller_bench.minimum_checks(["calibrate 0 0", "convert 0.0 1", "convert 0.1 0"]) == 2 * (4 + 150 + 32)
-    # At K = 4 the phase takes 4 x 15 - 1 + 12 x 4 x 10 + 16 cycles
-    assert controller_bench.minimum_checks(["calibrate 1 0"]) == 2 * (4 + 555)
+    # Four reset cycles, 135 cycles of calibration at K = 1 and 16 a conversion, two checks each
+    plan = ["calibrate 0 0 4", "convert 0.0 1", "convert 0.1 0"]
+    assert controller_bench.minimum_checks(plan) == 2 * (4 + 135 + 32)
+    # At K = 4 the phase takes 12 x 4 x 10 + 4 x 16 - 1 cycles, here after a reset of one edge
+    assert controller_bench.minimum_checks(["calibrate 1 0 1"]) == 2 * (1 + 543)
+
+
+def test_calibrate_lines_carry_the_reset_length():
+    assert controller_bench.calibrate(2) == "calibrate 2 0 4"
+    assert controller_bench.calibrate(3, 37, reset_cycles=1) == "calibrate 3 37 1"
 
 
 def test_minimum_checks_stop_at_an_interrupt():
-    plan = ["calibrate 0 160", "convert 0.0 1", "convert 0.0 1", "calibrate 0 37", "calibrate 0 0"]
-    assert controller_bench.minimum_checks(plan) == 2 * ((4 + 159) + (4 + 36) + (4 + 150))
+    plan = ["calibrate 0 160 4", "convert 0.0 1", "convert 0.0 1", "calibrate 0 37 4", "calibrate 0 0 4"]
+    assert controller_bench.minimum_checks(plan) == 2 * ((4 + 159) + (4 + 36) + (4 + 135))
     # An interrupt later than the plan reaches changes nothing
-    assert controller_bench.minimum_checks(["calibrate 0 9999"]) == 2 * (4 + 150)
+    assert controller_bench.minimum_checks(["calibrate 0 9999 4"]) == 2 * (4 + 135)
 
 
 def test_fewer_checks_than_the_plan_needs_fail():
-    plan = ["calibrate 0 0"]
-    assert controller_bench.judge_case("case skew_k1 checks 308 failures 0\n", case(plan)) == (308, 0)
+    plan = ["calibrate 0 0 4"]
+    assert controller_bench.judge_case("case skew_k1 checks 278 failures 0\n", case(plan)) == (278, 0)
     with pytest.raises(BenchError):
-        controller_bench.judge_case("case skew_k1 checks 307 failures 0\n", case(plan))
+        controller_bench.judge_case("case skew_k1 checks 277 failures 0\n", case(plan))
 
 
 def test_reset_test_is_read():

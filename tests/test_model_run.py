@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -89,11 +90,20 @@ def test_nominal_array_converts_the_dc_points(vvp, tmp_path):
     assert codes == pytest.approx([value + 512 for value in ideal], abs=1.0)
 
 
-def test_conversions_end_on_the_schedule(vvp, tmp_path):
-    log = model_run.run(vvp, tmp_path, "times", model_run.ideal_config(), [0.0, 0.1, -0.1], cal_avg=0)
+@pytest.mark.parametrize("averaging", [0, 1])
+def test_results_come_on_the_schedule(vvp, tmp_path, averaging):
+    log = model_run.run(vvp, tmp_path, "times", model_run.ideal_config(), [0.0, 0.1, -0.1], cal_avg=averaging)
     times = [time for time, _, _, _ in model_run.conversions(log, 3)]
-    due = [schedule.edge(schedule.conversion_start(number) + 15) for number in range(3)]
+    due = [schedule.edge(schedule.conversion_end(number, averaging)) for number in range(3)]
     assert times == pytest.approx(due, abs=1e-12)
+
+    # Each error code is printed at the edge that stores it, bit 9 first, and the offset at cal_done
+    lines = re.findall(r"(?m)^rufsar_error bit (\d+) time_ns (\S+) ", log)
+    assert [int(bit) for bit, _ in lines] == list(range(9, 3, -1))
+    assert [float(time) * 1e-9 for _, time in lines] == pytest.approx(
+        [schedule.edge(schedule.error_code_edge(bit, averaging)) for bit in range(9, 3, -1)], abs=1e-12)
+    cal_time = float(re.search(r"(?m)^rufsar_cal time_ns (\S+) ", log)[1]) * 1e-9
+    assert cal_time == pytest.approx(schedule.edge(schedule.cal_done_edge(averaging)), abs=1e-9)
 
 
 def test_one_extra_unit_on_bit_9_gives_its_error_codes(vvp, tmp_path):
