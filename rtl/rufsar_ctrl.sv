@@ -61,16 +61,28 @@ module rufsar_ctrl (
   logic signed [OFFSET_SUM_WIDTH-1:0] offset_sum;
   logic signed [OFFSET_WIDTH-1:0] offset;
 
-  // Clock gates
-  logic cal_gate_open, cal_clk;
+  // Clock gates. Synthesis takes the kit's latch-based gate, whose enable is timed against its
+  // clock as a gating check, and simulation a latch and an AND that act alike at the pins. The
+  // strobe's gate runs on ~clk, so its latch is closed while clk is low and the strobe may be high.
+  logic cal_clk;
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 cal_gate (
+      .CLK (clk),
+      .GATE(~cal_done | ~rst_n),
+      .GCLK(cal_clk)
+  );
+  sky130_fd_sc_hd__dlclkp_1 strobe_gate (
+      .CLK (~clk),
+      .GATE(strobe_enable),
+      .GCLK(strobe)
+  );
+`else
+  logic cal_gate_open, strobe_gate_open;
   always_latch if (!clk) cal_gate_open = ~cal_done | ~rst_n;
   assign cal_clk = clk & cal_gate_open;
-
-  // The strobe is high in the low half of a decision cycle. Its enable passes a latch that is
-  // closed while clk is low, so it cannot change while the strobe may be high.
-  logic strobe_gate_open;
   always_latch if (clk) strobe_gate_open = strobe_enable;
   assign strobe = strobe_gate_open & ~clk;
+`endif
 
   // Repeats
   logic [2:0] shift;
@@ -94,9 +106,11 @@ module rufsar_ctrl (
       default: estimate_weight = 1;
     endcase
 
-  // The p sub-measurement adds its estimate and the n one subtracts it
-  logic signed [RESIDUE_WIDTH-1:0] residue_next;
-  assign residue_next = residue_sum + ((dec ^ side_n) ? estimate_weight : -estimate_weight);
+  // The p sub-measurement adds its estimate and the n one subtracts it. Outside the error
+  // measurements the addend is held at zero, so the adder stops switching with dec.
+  logic signed [RESIDUE_WIDTH-1:0] estimate_step, residue_next;
+  assign estimate_step = phase != MEASURE ? RESIDUE_WIDTH'(0) : (dec ^ side_n) ? estimate_weight : -estimate_weight;
+  assign residue_next = residue_sum + estimate_step;
 
   // Top-down recursion, E_i = (m_p - m_n)/4 - (E_9 + ... + E_i+1)/2, both halves rounded up
   logic signed [RESIDUE_WIDTH+1:0] residue_mean;
@@ -117,7 +131,7 @@ module rufsar_ctrl (
     endcase
 
   logic signed [ACC_WIDTH-1:0] correction_base, correction_next;
-  assign correction_base = step == 4'd4 ? '0 : correction;
+  assign correction_base = step == 4'd4 ? ACC_WIDTH'(0) : correction;
   assign correction_next = correction_base + (dec ? ACC_WIDTH'(error_now) : -ACC_WIDTH'(error_now));
 
   // Value of a conversion in cycle 15: (code_raw - 1023.5)/2 plus the correction, less the offset
@@ -125,8 +139,9 @@ module rufsar_ctrl (
   assign corrected = $signed({2'b0, bits, 4'b0}) - VALUE_WIDTH'(16376) + correction - offset;
   assign shifted = corrected + VALUE_WIDTH'(512 * 32);
 
+  // Held at the sum after the offset conversions, so it stops switching with every conversion
   logic signed [OFFSET_SUM_WIDTH-1:0] offset_total;
-  assign offset_total = offset_sum + corrected;
+  assign offset_total = offset_sum + (phase == OFFSET ? corrected : VALUE_WIDTH'(0));
 
   // Driver levels: hi = Vref, lo = ground, neither = Vcm
   task automatic set_vcm();

@@ -256,9 +256,11 @@ module rufsar_ctrl_tb;
       offset_due = 0;
       if (!check(!$isunknown(ctrl.offset) && ctrl.offset == offset_ref))
         report($sformatf("offset %0d/32, want %0d/32", ctrl.offset, offset_ref));
-      for (int i = 4; i <= 9; i++)
-        if (!check(!$isunknown(stored_error(i)) && stored_error(i) == error_ref[i]))
-          report($sformatf("E_%0d held as %0d/32 after cal_done, want %0d/32", i, stored_error(i), error_ref[i]));
+      for (int i = 4; i <= 9; i++) begin
+        stored = stored_error(i);
+        if (!check(!$isunknown(stored) && stored == error_ref[i]))
+          report($sformatf("E_%0d held as %0d/32 after cal_done, want %0d/32", i, stored, error_ref[i]));
+      end
     end
     if (result_due) begin
       result_due = 0;
