@@ -37,7 +37,7 @@ module activity_tb;
     repeat (4) @(posedge clk);
     #1 rst_n = 1'b1;
 
-    // Calibration at K = 16 takes about 110 us
+    // Calibration at K = 16 takes 2,176 cycles (136 us)
     fork
       wait (cal_done === 1'b1);
       begin

@@ -16,8 +16,12 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # Without -noabc the adders on sky130hd come out as slow ripple chains
 export SYNTH_ARGS = -noabc
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.5
+
+# With the default 1 um margin the pins on the right edge sit against the core's power grid on
+# met3, and detailed routing spent several stubborn-tile passes on those spacing errors
+export CORE_MARGIN = 4
 
 # Repair against the corners that timing is judged at, not the typical library alone
 export CORNERS = slow fast

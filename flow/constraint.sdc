@@ -1,7 +1,7 @@
 # rufsar_ctrl at 16 MHz, one conversion in 16 cycles
 
-set period 62.5
-create_clock -name clk -period $period [get_ports clk]
+# Synthesis reads the period from this file as text, so it is a number here
+create_clock -name clk -period 62.5 [get_ports clk]
 set_propagated_clock [all_clocks]
 
 # The bench drives the clock with 1 ns edges
@@ -25,31 +25,26 @@ set_load 0.02 [all_outputs]
 
 # dec comes from the comparator's SR latch. The strobe rises at the falling edge (31.25 ns),
 # the comparator has 10 ns to decide at ss_cold and we add 2.5 ns for the strobe gate and
-# buffer, so dec arrives by 43.75 ns. A decision
-# still resolving can move dec until the comparator's hold latch closes just after the rising
-# edge, so hold is timed from the edge itself.
+# buffer, so dec arrives by 43.75 ns. A decision still resolving can move dec until the
+# comparator's hold latch closes just after the rising edge, so hold is timed from the edge itself.
 set_input_delay -clock clk -max 43.75 [get_ports dec]
 set_input_delay -clock clk -min 0 [get_ports dec]
 
-# Reset and settings come from the bench's own registers on this clock
-set_input_delay -clock clk -max [expr {$period / 2}] $config_inputs
+# Reset and settings come from the bench's own registers on this clock, within half a period
+set_input_delay -clock clk -max 31.25 $config_inputs
 set_input_delay -clock clk -min 0 $config_inputs
 
 # The drivers and the sampler must see their selects within 5 ns of the rising edge at the
 # slow corner. Results and any other output get the same budget.
-set_output_delay -clock clk -max [expr {$period - 5.0}] $data_outputs
+set_output_delay -clock clk -max 57.5 $data_outputs
 set_output_delay -clock clk -min 0 $data_outputs
 
-# strobe is strobe_enable & ~clk, so it rises after the falling edge and falls after the rising
-# edge. Each transition is timed from the edge that starts it and gets the 5 ns budget.
-set_output_delay -clock clk -clock_fall -rise -max [expr {$period - 5.0}] $strobe_port
-set_output_delay -clock clk -fall -max [expr {$period - 5.0}] $strobe_port -add_delay
+# strobe is a gated clock, the latched enable and ~clk, so it rises after the falling edge and
+# falls after the rising edge. Each transition is timed from the edge that starts it and gets the
+# 5 ns budget. The enable's latch and the gate are timed as a latch and a clock gate.
+set_output_delay -clock clk -clock_fall -rise -max 57.5 $strobe_port
+set_output_delay -clock clk -fall -max 57.5 $strobe_port -add_delay
 
 # The comparator holds its decision once the strobe falls, so strobe has no hold requirement.
 # Through one gate a 1 ns clock edge can lead its own midpoint, so we let strobe lead by 1 ns.
 set_output_delay -clock clk -min 1.0 $strobe_port -add_delay
-
-# strobe_enable changes only while clk is high and the gate holds strobe low, so its path to the
-# port is no output path. OpenSTA infers no clock gating check on that gate, so the half period
-# that strobe_enable has to settle (about 1.5 ns used) is not timed here.
-set_false_path -from [all_registers] -to $strobe_port

@@ -18,10 +18,13 @@ fail() {
 # Yosys's ABC hangs under a long TMPDIR
 export TMPDIR=/tmp
 
-cores=$(nproc)
+# nproc follows OMP_NUM_THREADS, which is one under the sign-off, so we count the processors
+# that this process may run on instead. Two at most, as the machine is shared.
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 if ((cores > 2)); then
   cores=2
 fi
+echo "flow: $cores cores, OMP_NUM_THREADS=${OMP_NUM_THREADS:-unset}"
 
 # Flow up to the final database. Its own make lvs fails as installed, so we stop at finish.
 rm -rf "$orfs"
