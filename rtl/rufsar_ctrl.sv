@@ -61,28 +61,25 @@ module rufsar_ctrl (
   logic signed [OFFSET_SUM_WIDTH-1:0] offset_sum;
   logic signed [OFFSET_WIDTH-1:0] offset;
 
-  // Clock gates. Synthesis takes the kit's latch-based gate, whose enable is timed against its
-  // clock as a gating check, and simulation a latch and an AND that act alike at the pins. The
-  // strobe's gate runs on ~clk, so its latch is closed while clk is low and the strobe may be high.
-  logic cal_clk;
-`ifdef SYNTHESIS
-  sky130_fd_sc_hd__dlclkp_1 cal_gate (
-      .CLK (clk),
-      .GATE(~cal_done | ~rst_n),
-      .GCLK(cal_clk)
+  // Clock gates. The calibration group's gate is open until cal_done and whenever rst_n is low,
+  // and the result registers' gate only in a conversion's cycle 15 and in reset. The strobe's
+  // gate runs on ~clk, so its latch is closed while clk is low and the strobe may be high.
+  logic cal_clk, result_clk;
+  rufsar_clock_gate cal_gate (
+      .clock (clk),
+      .enable(~cal_done | ~rst_n),
+      .gated (cal_clk)
   );
-  sky130_fd_sc_hd__dlclkp_1 strobe_gate (
-      .CLK (~clk),
-      .GATE(strobe_enable),
-      .GCLK(strobe)
+  rufsar_clock_gate result_gate (
+      .clock (clk),
+      .enable((phase == CONVERT && step == 4'd15) | ~rst_n),
+      .gated (result_clk)
   );
-`else
-  logic cal_gate_open, strobe_gate_open;
-  always_latch if (!clk) cal_gate_open = ~cal_done | ~rst_n;
-  assign cal_clk = clk & cal_gate_open;
-  always_latch if (clk) strobe_gate_open = strobe_enable;
-  assign strobe = strobe_gate_open & ~clk;
-`endif
+  rufsar_clock_gate strobe_gate (
+      .clock (~clk),
+      .enable(strobe_enable),
+      .gated (strobe)
+  );
 
   // Repeats
   logic [2:0] shift;
@@ -134,9 +131,16 @@ module rufsar_ctrl (
   assign correction_base = step == 4'd4 ? ACC_WIDTH'(0) : correction;
   assign correction_next = correction_base + (dec ? ACC_WIDTH'(error_now) : -ACC_WIDTH'(error_now));
 
-  // Value of a conversion in cycle 15: (code_raw - 1023.5)/2 plus the correction, less the offset
+  // Value of a conversion in cycle 15: (code_raw - 1023.5)/2 plus the correction, less the offset.
+  // Its operands are held at zero in the other cycles, so the adders switch once a conversion.
+  logic adding;
+  logic [10:0] raw_operand;
+  logic signed [ACC_WIDTH-1:0] correction_operand;
   logic signed [VALUE_WIDTH-1:0] corrected, shifted;
-  assign corrected = $signed({2'b0, bits, 4'b0}) - VALUE_WIDTH'(16376) + correction - offset;
+  assign adding = step == 4'd15;
+  assign raw_operand = adding ? bits : '0;
+  assign correction_operand = adding ? correction : ACC_WIDTH'(0);
+  assign corrected = $signed({2'b0, raw_operand, 4'b0}) - VALUE_WIDTH'(16376) + correction_operand - offset;
   assign shifted = corrected + VALUE_WIDTH'(512 * 32);
 
   // Held at the sum after the offset conversions, so it stops switching with every conversion
@@ -172,8 +176,6 @@ module rufsar_ctrl (
       sample <= 1'b0;
       strobe_enable <= 1'b0;
       precharge(4'd9, 1'b0);
-      code <= '0;
-      code_raw <= '0;
       valid <= 1'b0;
       cal_done <= 1'b0;
     end else begin
@@ -248,12 +250,7 @@ module rufsar_ctrl (
             end
           end else if (step == 4'd15) begin
             if (phase == CONVERT) begin
-              code_raw <= bits;
               valid <= 1'b1;
-              if (!corr_en) code <= bits[10:1];
-              else if (shifted < 0) code <= '0;
-              else if (shifted >= VALUE_WIDTH'(1024 * 32)) code <= 10'd1023;
-              else code <= 10'(shifted >>> 5);
               sample <= 1'b1;
             end else if (last_of_repeats) begin
               phase <= CONVERT;
@@ -266,6 +263,20 @@ module rufsar_ctrl (
 
         default: phase <= MEASURE;
       endcase
+    end
+  end
+
+  // Result registers, loaded at the end of a conversion's cycle 15
+  always_ff @(posedge result_clk) begin
+    if (!rst_n) begin
+      code <= '0;
+      code_raw <= '0;
+    end else begin
+      code_raw <= bits;
+      if (!corr_en) code <= bits[10:1];
+      else if (shifted < 0) code <= '0;
+      else if (shifted >= VALUE_WIDTH'(1024 * 32)) code <= 10'd1023;
+      else code <= 10'(shifted >>> 5);
     end
   end
 
@@ -318,5 +329,28 @@ module rufsar_ctrl (
       end
     end
   end
+
+endmodule
+
+
+// Latch-based clock gate: the enable is taken while the clock is low. Synthesis takes the kit's
+// gate cell, whose enable is timed against its clock as a gating check.
+module rufsar_clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (
+      .CLK (clock),
+      .GATE(enable),
+      .GCLK(gated)
+  );
+`else
+  logic enable_latched;
+  always_latch if (!clock) enable_latched = enable;
+  assign gated = clock & enable_latched;
+`endif
 
 endmodule
