@@ -16,12 +16,18 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # Without -noabc the adders on sky130hd come out as slow ripple chains
 export SYNTH_ARGS = -noabc
 
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.5
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
 
 # With the default 1 um margin the pins on the right edge sit against the core's power grid on
 # met3, and detailed routing spent several stubborn-tile passes on those spacing errors
 export CORE_MARGIN = 4
+
+# The clock tree runs in every cycle and took 40% of the power. Latency is not balanced with
+# delay buffers across the clock gates (hold is repaired on the data paths instead), no dummy
+# loads are placed, and sinks are clustered wider, so fewer leaf buffers switch.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -delay_buffer_derate 0 \
+  -sink_clustering_size 30 -sink_clustering_max_diameter 100
 
 # Repair against the corners that timing is judged at, not the typical library alone
 export CORNERS = slow fast

@@ -61,14 +61,20 @@ module rufsar_ctrl (
   logic signed [OFFSET_SUM_WIDTH-1:0] offset_sum;
   logic signed [OFFSET_WIDTH-1:0] offset;
 
-  // Clock gates. The calibration group's gate is open until cal_done and whenever rst_n is low,
-  // and the result registers' gate only in a conversion's cycle 15 and in reset. The strobe's
-  // gate runs on ~clk, so its latch is closed while clk is low and the strobe may be high.
-  logic cal_clk, result_clk;
+  // Clock gates. The calibration group's gate is open until cal_done and whenever rst_n is low.
+  // Within the conversion group the accumulator's gate is open in cycles 4 to 9 and the result
+  // registers' in cycle 15, both also in reset. The strobe's gate runs on ~clk, so its latch is
+  // closed while clk is low and the strobe may be high.
+  logic cal_clk, correction_clk, result_clk;
   rufsar_clock_gate cal_gate (
       .clock (clk),
       .enable(~cal_done | ~rst_n),
       .gated (cal_clk)
+  );
+  rufsar_clock_gate correction_gate (
+      .clock (clk),
+      .enable((phase != MEASURE && step >= 4'd4 && step <= 4'd9) | ~rst_n),
+      .gated (correction_clk)
   );
   rufsar_clock_gate result_gate (
       .clock (clk),
@@ -172,7 +178,6 @@ module rufsar_ctrl (
       phase <= MEASURE;
       step <= '0;
       bits <= '0;
-      correction <= '0;
       sample <= 1'b0;
       strobe_enable <= 1'b0;
       precharge(4'd9, 1'b0);
@@ -232,7 +237,6 @@ module rufsar_ctrl (
             strobe_enable <= 1'b1;
           end else if (step >= 4'd4 && step <= 4'd14) begin
             bits[14-step] <= dec;
-            if (step <= 4'd9) correction <= correction_next;
             if (step <= 4'd12) begin
               if (dec) begin
                 lo_p[13-step] <= 1'b1;
@@ -265,6 +269,11 @@ module rufsar_ctrl (
       endcase
     end
   end
+
+  // Correction accumulator, one MSB a cycle
+  always_ff @(posedge correction_clk)
+    if (!rst_n) correction <= '0;
+    else correction <= correction_next;
 
   // Result registers, loaded at the end of a conversion's cycle 15
   always_ff @(posedge result_clk) begin
