@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rufsar import capacitance, ctrl_log, model_run, sampler_post, spectrum
+from rufsar import capacitance, ctrl_log, model_run, sampler_bench, sampler_post, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = range(1, 21)
@@ -205,8 +205,8 @@ def charge_table(header, netlist, folder, vcm=0.6):
 
 
 # Block run (c): the sampler's harmonics
-def sampler_deck(text, header, netlist, top, samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES):
-    """A copy of benches/sampler.sp with its own tone and sample count, on the signoff netlist."""
+def sampler_deck(text, samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES):
+    """A copy of the sampler bench's deck with its own tone and sample count."""
     changes = [
         (r"(?m)^(.*full-scale tone near Nyquist.*?)128 coherent samples", rf"\g<1>{samples} coherent samples", 1),
         (r"\{63/128\*fs\}", f"{{{cycles}/{samples}*fs}}", 1),
@@ -216,8 +216,6 @@ def sampler_deck(text, header, netlist, top, samples=SAMPLER_SAMPLES, cycles=SAM
         # The comparator stays in reset. The harmonics come from the samples held before each
         # conversion's first strobe, and the strobes make the run about ten times slower.
         (r"(?m)^vstrobe strobe 0 pwl\(0 0$", "vstrobe strobe 0 0\nvstrobe_idle strobe_idle 0 pwl(0 0", 1),
-        (r"(?m)^\.include \.\./spice/rufsar_(sampler|cdac|drivers|comparator)\.spice\n", "", 4),
-        (r"(?m)^\.include \.\./spice/rufsar_adc\.spice\n", includes(header, netlist, top).replace("\\", "\\\\"), 1),
     ]
     for pattern, replacement, count in changes:
         text, found = re.subn(pattern, replacement, text)
@@ -274,8 +272,12 @@ def tone(full_scale_v, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS)
     return list(amplitude * np.sin(2 * np.pi * cycles * np.arange(samples) / samples + 0.25))
 
 
-def sndr_of(log, samples=TONE_SAMPLES, cycles=TONE_CYCLES):
-    codes = np.array([code for _, code, _, _ in model_run.conversions(log, samples)], dtype=float)
+def sndr_of(log, samples=TONE_SAMPLES, cycles=TONE_CYCLES, uncorrected=False):
+    """(SNDR, codes) of the tone's conversions. Uncorrected codes are code_raw's upper ten bits,
+    which is what the controller outputs with corr_en low. The decisions don't depend on
+    corr_en, so one calibrated run gives both."""
+    found = model_run.conversions(log, samples)
+    codes = np.array([raw >> 1 if uncorrected else code for _, code, raw, _ in found], dtype=float)
     result = spectrum.Spectrum(codes)
     if result.fundamental != cycles:
         raise BenchError(f"the tone is in bin {result.fundamental}, expected {cycles}")
@@ -306,10 +308,9 @@ def seed_configs(base, values, caps, units, sigma, comparator_offset):
 
 
 def run_seeds(vvp, folder, label, configs, differential, **options):
-    """{seed: (SNDR, codes)} of one set of runs, two at a time."""
+    """{seed: log} of one set of runs, two at a time."""
     def one(seed):
-        log = model_run.run(vvp, folder, f"{label}_{seed:02d}", configs[seed], differential, **options)
-        return seed, sndr_of(log)
+        return seed, model_run.run(vvp, folder, f"{label}_{seed:02d}", configs[seed], differential, **options)
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         return dict(pool.map(one, configs))
@@ -351,8 +352,10 @@ def main():
     # The sampler's run is the longest, so it starts first and the others run beside it
     sampler_folder = folder / "sampler"
     sampler_folder.mkdir(exist_ok=True)
-    sampler = start_ngspice(sampler_folder, "sampler",
-                            sampler_deck((ROOT / "benches/sampler.sp").read_text(), header, netlist, top))
+    held_top = folder / "top_held.spice"
+    held_top.write_text(sampler_bench.held_top(top_text, Path(netlist).read_text()))
+    sampler = start_ngspice(sampler_folder, "sampler", sampler_deck(
+        sampler_bench.held_deck(sampler_bench.DECK.read_text(), header, netlist, held_top)))
     try:
         log = ngspice(folder, "capacitance", capacitance_deck(header, netlist, top, capacitance.probes(caps) + load_probes(caps)))
         values = capacitance.evaluated_values(log)
@@ -388,11 +391,14 @@ def main():
     model_folder = folder / "model"
     kit = seed_configs(base, values, caps, units, kit_sigma, comparator_offset)
     wide = seed_configs(base, values, caps, units, WIDE_SIGMA, comparator_offset)
+    kit_logs = run_seeds(vvp, model_folder, "kit", kit, differential, cal_avg=CAL_AVG)
+    wide_logs = run_seeds(vvp, model_folder, "wide", wide, differential, cal_avg=CAL_AVG)
+    single_logs = run_seeds(vvp, model_folder, "single", kit, differential, cal_avg=0)
     sets = {
-        "sndr": run_seeds(vvp, model_folder, "kit", kit, differential, cal_avg=CAL_AVG),
-        "sndr_3pct": run_seeds(vvp, model_folder, "wide", wide, differential, cal_avg=CAL_AVG),
-        "sndr_k1": run_seeds(vvp, model_folder, "single", kit, differential, cal_avg=0),
-        "sndr_uncorrected": run_seeds(vvp, model_folder, "uncorrected", kit, differential, cal_avg=CAL_AVG, corr_en=False),
+        "sndr": {seed: sndr_of(log) for seed, log in kit_logs.items()},
+        "sndr_3pct": {seed: sndr_of(log) for seed, log in wide_logs.items()},
+        "sndr_k1": {seed: sndr_of(log) for seed, log in single_logs.items()},
+        "sndr_uncorrected": {seed: sndr_of(log, uncorrected=True) for seed, log in kit_logs.items()},
     }
 
     worst_seed, _ = worst({seed: result[0] for seed, result in sets["sndr"].items()})
@@ -433,6 +439,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, model_run.ModelError, capacitance.NetlistError, ctrl_log.LogError, ValueError, OSError) as error:
+    except (BenchError, sampler_bench.BenchError, model_run.ModelError, capacitance.NetlistError, ctrl_log.LogError,
+            ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rufsar import capacitance, model_bench, model_run
+from rufsar import capacitance, model_bench, model_run, sampler_bench
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -77,6 +77,28 @@ def test_sndr_takes_the_last_conversions():
     codes = np.clip(np.floor(np.array(model_bench.tone(1.0)) * 512 + 512), 0, 1023).astype(int)
     sndr, _ = model_bench.sndr_of(code_log([0, 1023, 0] + list(codes)))
     assert sndr > 59
+
+
+def test_uncorrected_codes_are_the_upper_bits_of_code_raw():
+    codes = np.clip(np.floor(np.array(model_bench.tone(1.0)) * 512 + 512), 0, 1023).astype(int)
+    # code held at mid-scale, code_raw carries the tone with its lowest bit set
+    log = "".join(f"rufsar_code time_ns {1000.0 * (n + 1):.3f} code 512 code_raw {2 * code + 1} corrected_32 0\n"
+                  for n, code in enumerate(codes))
+    sndr, read = model_bench.sndr_of(log, uncorrected=True)
+    assert sndr == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.3)
+    assert list(read) == list(codes)
+    with pytest.raises((model_bench.BenchError, ValueError)):
+        model_bench.sndr_of(log)
+
+
+def test_corrected_codes_ignore_code_raw():
+    codes = np.clip(np.floor(np.array(model_bench.tone(1.0)) * 512 + 512), 0, 1023).astype(int)
+    log = "".join(f"rufsar_code time_ns {1000.0 * (n + 1):.3f} code {code} code_raw 1024 corrected_32 0\n"
+                  for n, code in enumerate(codes))
+    _, read = model_bench.sndr_of(log)
+    assert list(read) == list(codes)
+    with pytest.raises((model_bench.BenchError, ValueError)):
+        model_bench.sndr_of(log, uncorrected=True)
 
 
 @pytest.mark.parametrize("text", ["", code_log([512] * 100), code_log(range(1024)).replace("code 17 ", "code x ")])
@@ -154,17 +176,19 @@ def test_gain_includes_the_table_slope():
 # Sampler copy and figures
 
 def test_sampler_copy_has_its_own_tone_and_count():
-    text = model_bench.sampler_deck((ROOT / "benches/sampler.sp").read_text(), "h.spice", "n.spice", "top.spice")
+    deck = sampler_bench.held_deck(sampler_bench.DECK.read_text(), "h.spice", "n.spice", "top.spice")
+    text = model_bench.sampler_deck(deck)
     assert "{15/32*fs}" in text
     assert "while k < 32" in text and text.count("vector(32)") == 3
     assert '.include "h.spice"\n.include "n.spice"\n.include "top.spice"\n' in text
-    assert "../spice" not in text
+    assert "+ dec decb rufsar_adc_held\n" in text
+    assert "vstrobe strobe 0 0\n" in text
 
 
 def test_sampler_copy_refuses_a_changed_deck():
     text = (ROOT / "benches/sampler.sp").read_text().replace("while k < 128", "while k < 64")
     with pytest.raises(model_bench.BenchError):
-        model_bench.sampler_deck(text, "h.spice", "n.spice", "top.spice")
+        model_bench.sampler_deck(text)
 
 
 @pytest.mark.parametrize("log", ["", "g = nan\n", "g = x\n", "gain = 1\n"])
