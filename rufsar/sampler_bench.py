@@ -13,11 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/sampler.sp"
 TOP = ROOT / "spice/rufsar_adc.spice"
 
-# Switch gates of a driver slice with hi and lo both low: the vcm pair on, vref and ground off.
-# The slice's logic only holds these levels while the plate sits at vcm, yet it is 38 of the
-# slice's 42 transistors and most of the bench's time, so the held copy ties the gates to the
-# rails and keeps every switch on the plate.
-HELD_GATES = {"ref_gate": "vdd", "gnd_gate": "vss", "cm_gate": "vdd", "cm_gate_b": "vss"}
+# Levels inside a driver slice with hi and lo both low: the vcm pair on, vref and ground off.
+# The held slice keeps the four switches on the plate and the gates that drive their gates, so
+# the plate sees the same impedances, and ties the inputs of those gates to these levels. The
+# decode ahead of them is 22 of the slice's 42 transistors and does not move while the plate
+# sits at vcm.
+SWITCH_GATES = ("ref_gate", "gnd_gate", "cm_gate", "cm_gate_b")
+HELD_LEVELS = {"ref_en": "vss", "lo_b": "vdd", "ref_on": "vss", "cm_on": "vdd", "ref_or_gnd": "vss", "gnd_on": "vss"}
 SLICE, DRIVERS, ADC = "rufsar_drivers_slice", "rufsar_drivers", "rufsar_adc"
 HELD = "_held"
 
@@ -71,8 +73,7 @@ def renamed_instances(body, old, new):
     lines = []
     for line in body:
         words = line.split()
-        # x name nodes... subckt params...
-        cell = max(index for index, word in enumerate(words) if "=" not in word)
+        _, cell = instance_nodes(words)
         if words[0].lower().startswith("x") and cell > 1 and words[cell] == old:
             words[cell] = new
             found += 1
@@ -82,24 +83,41 @@ def renamed_instances(body, old, new):
     return lines, found
 
 
+def instance_nodes(words):
+    """(nodes, index of the subckt name) of an x line: x name nodes... subckt params..."""
+    cell = max(index for index, word in enumerate(words) if "=" not in word)
+    return words[1:cell], cell
+
+
 def held_slice(netlist_text):
-    """The driver slice with its switches alone, their gates on the rails as hi and lo low hold them."""
+    """The driver slice with its switches and their gate drivers, as hi and lo low hold them."""
     header, body = subckt(netlist_text, SLICE)
     if "bot" not in header:
         raise BenchError(f"{SLICE} has no port bot")
-    switches = []
+    switches, drivers = [], []
     for line in body:
         words = line.split()
-        if not words[0].lower().startswith("x") or "bot" not in words[1:5]:
-            continue
-        gate = words[2]
-        if gate not in HELD_GATES:
-            raise BenchError(f"switch {words[0]} of {SLICE} has gate {gate}, whose held level is not known")
-        words[2] = HELD_GATES[gate]
-        switches.append(" ".join(words))
-    if sorted(line.split()[2] for line in switches) != sorted(HELD_GATES.values()):
-        raise BenchError(f"{SLICE} should have one switch on the plate for each of {sorted(HELD_GATES)}")
-    return "\n".join([" ".join([header[0], SLICE + HELD, *header[2:]]), *switches, f".ends {SLICE + HELD}"])
+        if not words[0].lower().startswith("x"):
+            raise BenchError(f"{SLICE} holds {words[0]}, which the held slice does not expect")
+        nodes, _ = instance_nodes(words)
+        if "bot" in nodes:
+            if len(nodes) != 4 or nodes[1] not in SWITCH_GATES:
+                raise BenchError(f"switch {words[0]} of {SLICE} has gate {nodes[1]}, whose held level is not known")
+            switches.append((nodes[1], line))
+        elif nodes[-1] in SWITCH_GATES:
+            inputs = nodes[2:-1]
+            for index, node in enumerate(inputs, start=3):
+                if node in SWITCH_GATES:
+                    continue
+                if node not in HELD_LEVELS:
+                    raise BenchError(f"{words[0]} of {SLICE} takes {node}, whose held level is not known")
+                words[index] = HELD_LEVELS[node]
+            drivers.append((nodes[-1], " ".join(words)))
+    for found, what in ((switches, "switch"), (drivers, "driver")):
+        if sorted(gate for gate, _ in found) != sorted(SWITCH_GATES):
+            raise BenchError(f"{SLICE} should have one {what} for each of {sorted(SWITCH_GATES)}")
+    lines = [line for _, line in drivers + switches]
+    return "\n".join([" ".join([header[0], SLICE + HELD, *header[2:]]), *lines, f".ends {SLICE + HELD}"])
 
 
 def held_drivers(netlist_text):

@@ -11,7 +11,11 @@ TOP = (ROOT / "spice/rufsar_adc.spice").read_text()
 
 SLICE = """* small slice
 .subckt rufsar_drivers_slice vdd vss vref vcm hi lo bot wcm=0.42
-xinv vdd vss hi hi_b rufsar_drivers_inv
+xilo vdd vss lo lo_b rufsar_drivers_inv
+xhgate vdd vss ref_en ref_gate rufsar_drivers_inv wp=2
+xlen vdd vss lo_b ref_on cm_on gnd_gate rufsar_drivers_nor3
+xcen vdd vss ref_or_gnd ref_on gnd_on cm_gate rufsar_drivers_nor3
+xcgate vdd vss cm_gate cm_gate_b rufsar_drivers_inv
 xref bot ref_gate vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xgnd bot gnd_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ comment
 xcmn bot cm_gate vcm vss sky130_fd_pr__nfet_01v8
@@ -26,25 +30,32 @@ xp9 vdd vss vref vcm hi_p9 lo_p9 bot_p9 rufsar_drivers_slice wcm=2
 
 # Held slice
 
-def test_held_slice_keeps_the_switches_with_their_gates_on_the_rails():
-    text = sampler_bench.held_slice(SLICE)
-    lines = text.splitlines()
-    assert lines[0] == ".subckt rufsar_drivers_slice_held vdd vss vref vcm hi lo bot wcm=0.42"
-    assert lines[1:5] == [
-        "xref bot vdd vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.15",
-        "xgnd bot vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
-        "xcmn bot vdd vcm vss sky130_fd_pr__nfet_01v8 w={wcm} l=0.15",
-        "xcmp bot vss vcm vdd sky130_fd_pr__pfet_01v8 w={wcm} l=0.15",
+def test_held_slice_keeps_the_switches_and_their_gate_drivers():
+    lines = sampler_bench.held_slice(SLICE).splitlines()
+    assert lines == [
+        ".subckt rufsar_drivers_slice_held vdd vss vref vcm hi lo bot wcm=0.42",
+        "xhgate vdd vss vss ref_gate rufsar_drivers_inv wp=2",
+        "xlen vdd vss vdd vss vdd gnd_gate rufsar_drivers_nor3",
+        "xcen vdd vss vss vss vss cm_gate rufsar_drivers_nor3",
+        "xcgate vdd vss cm_gate cm_gate_b rufsar_drivers_inv",
+        "xref bot ref_gate vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+        "xgnd bot gnd_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "xcmn bot cm_gate vcm vss sky130_fd_pr__nfet_01v8 w={wcm} l=0.15",
+        "xcmp bot cm_gate_b vcm vdd sky130_fd_pr__pfet_01v8 w={wcm} l=0.15",
+        ".ends rufsar_drivers_slice_held",
     ]
-    assert lines[5] == ".ends rufsar_drivers_slice_held"
 
 
 @pytest.mark.parametrize("change", [
     ("xcmp bot cm_gate_b", "xcmp bot cm_gate_x"),
     ("xgnd bot gnd_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ comment\n", ""),
+    ("xcgate vdd vss cm_gate cm_gate_b rufsar_drivers_inv\n", ""),
+    ("xhgate vdd vss ref_en ref_gate", "xhgate vdd vss ref_new ref_gate"),
     (" bot wcm=0.42", " out wcm=0.42"),
+    ("xilo vdd", "rilo vdd"),
 ])
 def test_held_slice_refuses_a_slice_it_does_not_know(change):
+    assert change[0] in SLICE
     with pytest.raises(sampler_bench.BenchError):
         sampler_bench.held_slice(SLICE.replace(*change))
 
@@ -59,7 +70,9 @@ def test_held_top_of_the_project():
     text = sampler_bench.held_top(TOP, DRIVERS)
     assert text.count("rufsar_drivers_slice_held wref") == 10
     assert len(re.findall(r"(?m)^x[pn]\d .* rufsar_drivers_slice_held\b", text)) == 20
-    assert text.count("sky130_fd_pr__") == 4
+    slice_text = text[:text.index(".ends rufsar_drivers_slice_held")]
+    assert slice_text.count("sky130_fd_pr__") == 4
+    assert len(re.findall(r"(?m)^x\w+ .* rufsar_drivers_(inv|nor3)\b", slice_text)) == 4
     assert "rufsar_drivers_held\n" in text and ".subckt rufsar_adc_held vdd vss vref vcm" in text
     # every wire load of the top level stays
     assert text.count("\ncw_") == TOP.count("\ncw_") > 0
