@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rufsar import capacitance, ctrl_log, model_run, sampler_bench, sampler_post, spectrum
+from rufsar import capacitance, ctrl_log, model_run, sampler_post, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = range(1, 21)
@@ -205,8 +205,8 @@ def charge_table(header, netlist, folder, vcm=0.6):
 
 
 # Block run (c): the sampler's harmonics
-def sampler_deck(text, samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES):
-    """A copy of the sampler bench's deck with its own tone and sample count."""
+def sampler_deck(text, header, netlist, top, samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES):
+    """A copy of benches/sampler.sp with its own tone and sample count, on the signoff netlist."""
     changes = [
         (r"(?m)^(.*full-scale tone near Nyquist.*?)128 coherent samples", rf"\g<1>{samples} coherent samples", 1),
         (r"\{63/128\*fs\}", f"{{{cycles}/{samples}*fs}}", 1),
@@ -216,6 +216,8 @@ def sampler_deck(text, samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES):
         # The comparator stays in reset. The harmonics come from the samples held before each
         # conversion's first strobe, and the strobes make the run about ten times slower.
         (r"(?m)^vstrobe strobe 0 pwl\(0 0$", "vstrobe strobe 0 0\nvstrobe_idle strobe_idle 0 pwl(0 0", 1),
+        (r"(?m)^\.include \.\./spice/rufsar_(sampler|cdac|drivers|comparator)\.spice\n", "", 4),
+        (r"(?m)^\.include \.\./spice/rufsar_adc\.spice\n", includes(header, netlist, top).replace("\\", "\\\\"), 1),
     ]
     for pattern, replacement, count in changes:
         text, found = re.subn(pattern, replacement, text)
@@ -352,10 +354,8 @@ def main():
     # The sampler's run is the longest, so it starts first and the others run beside it
     sampler_folder = folder / "sampler"
     sampler_folder.mkdir(exist_ok=True)
-    held_top = folder / "top_held.spice"
-    held_top.write_text(sampler_bench.held_top(top_text, Path(netlist).read_text()))
-    sampler = start_ngspice(sampler_folder, "sampler", sampler_deck(
-        sampler_bench.held_deck(sampler_bench.DECK.read_text(), header, netlist, held_top)))
+    sampler = start_ngspice(sampler_folder, "sampler",
+                            sampler_deck((ROOT / "benches/sampler.sp").read_text(), header, netlist, top))
     try:
         log = ngspice(folder, "capacitance", capacitance_deck(header, netlist, top, capacitance.probes(caps) + load_probes(caps)))
         values = capacitance.evaluated_values(log)
@@ -439,7 +439,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, sampler_bench.BenchError, model_run.ModelError, capacitance.NetlistError, ctrl_log.LogError,
-            ValueError, OSError) as error:
+    except (BenchError, model_run.ModelError, capacitance.NetlistError, ctrl_log.LogError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rufsar import capacitance, model_bench, model_run, sampler_bench
+from rufsar import capacitance, model_bench, model_run
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -176,19 +176,17 @@ def test_gain_includes_the_table_slope():
 # Sampler copy and figures
 
 def test_sampler_copy_has_its_own_tone_and_count():
-    deck = sampler_bench.held_deck(sampler_bench.DECK.read_text(), "h.spice", "n.spice", "top.spice")
-    text = model_bench.sampler_deck(deck)
+    text = model_bench.sampler_deck((ROOT / "benches/sampler.sp").read_text(), "h.spice", "n.spice", "top.spice")
     assert "{15/32*fs}" in text
     assert "while k < 32" in text and text.count("vector(32)") == 3
     assert '.include "h.spice"\n.include "n.spice"\n.include "top.spice"\n' in text
-    assert "+ dec decb rufsar_adc_held\n" in text
-    assert "vstrobe strobe 0 0\n" in text
+    assert "../spice" not in text
 
 
 def test_sampler_copy_refuses_a_changed_deck():
     text = (ROOT / "benches/sampler.sp").read_text().replace("while k < 128", "while k < 64")
     with pytest.raises(model_bench.BenchError):
-        model_bench.sampler_deck(text)
+        model_bench.sampler_deck(text, "h.spice", "n.spice", "top.spice")
 
 
 @pytest.mark.parametrize("log", ["", "g = nan\n", "g = x\n", "gain = 1\n"])
