@@ -73,10 +73,10 @@ rbias_p xadc.top_p vcm 1g
 rbias_n xadc.top_n vcm 1g
 
 * The converter's top level with its estimated wire loads, drivers held at vcm
-* The drivers' 840 transistors take most of the time of each point. A copy with every slice cut
-* down to its switches and their gate drivers ran about three times faster, but it moved the samples held
-* after ten strobes by up to 117 uV at ff_hot and the SFDR from 83.28 to 82.98 dB, so the
-* drivers stay whole.
+* The drivers' 840 transistors take most of the time of each point. A copy with every slice
+* cut down to its switches and their gate drivers ran about three times faster, but it moved
+* the samples held after ten strobes by up to 117 uV at ff_hot and the SFDR from 83.28 to
+* 82.98 dB, so the drivers stay whole.
 xadc vdd vss vref vcm vip vin sample top_vcm strobe
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
