@@ -274,8 +274,12 @@ def tone(full_scale_v, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS)
     return list(amplitude * np.sin(2 * np.pi * cycles * np.arange(samples) / samples + 0.25))
 
 
-def sndr_of(log, samples=TONE_SAMPLES, cycles=TONE_CYCLES):
-    codes = np.array([code for _, code, _, _ in model_run.conversions(log, samples)], dtype=float)
+def sndr_of(log, samples=TONE_SAMPLES, cycles=TONE_CYCLES, uncorrected=False):
+    """(SNDR, codes) of the tone's conversions. Uncorrected codes are code_raw's upper ten bits,
+    which is what the controller outputs with corr_en low. The decisions don't depend on
+    corr_en, so one calibrated run gives both."""
+    found = model_run.conversions(log, samples)
+    codes = np.array([raw >> 1 if uncorrected else code for _, code, raw, _ in found], dtype=float)
     result = spectrum.Spectrum(codes)
     if result.fundamental != cycles:
         raise BenchError(f"the tone is in bin {result.fundamental}, expected {cycles}")
@@ -306,10 +310,9 @@ def seed_configs(base, values, caps, units, sigma, comparator_offset):
 
 
 def run_seeds(vvp, folder, label, configs, differential, **options):
-    """{seed: (SNDR, codes)} of one set of runs, two at a time."""
+    """{seed: log} of one set of runs, two at a time."""
     def one(seed):
-        log = model_run.run(vvp, folder, f"{label}_{seed:02d}", configs[seed], differential, **options)
-        return seed, sndr_of(log)
+        return seed, model_run.run(vvp, folder, f"{label}_{seed:02d}", configs[seed], differential, **options)
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         return dict(pool.map(one, configs))
@@ -388,11 +391,14 @@ def main():
     model_folder = folder / "model"
     kit = seed_configs(base, values, caps, units, kit_sigma, comparator_offset)
     wide = seed_configs(base, values, caps, units, WIDE_SIGMA, comparator_offset)
+    kit_logs = run_seeds(vvp, model_folder, "kit", kit, differential, cal_avg=CAL_AVG)
+    wide_logs = run_seeds(vvp, model_folder, "wide", wide, differential, cal_avg=CAL_AVG)
+    single_logs = run_seeds(vvp, model_folder, "single", kit, differential, cal_avg=0)
     sets = {
-        "sndr": run_seeds(vvp, model_folder, "kit", kit, differential, cal_avg=CAL_AVG),
-        "sndr_3pct": run_seeds(vvp, model_folder, "wide", wide, differential, cal_avg=CAL_AVG),
-        "sndr_k1": run_seeds(vvp, model_folder, "single", kit, differential, cal_avg=0),
-        "sndr_uncorrected": run_seeds(vvp, model_folder, "uncorrected", kit, differential, cal_avg=CAL_AVG, corr_en=False),
+        "sndr": {seed: sndr_of(log) for seed, log in kit_logs.items()},
+        "sndr_3pct": {seed: sndr_of(log) for seed, log in wide_logs.items()},
+        "sndr_k1": {seed: sndr_of(log) for seed, log in single_logs.items()},
+        "sndr_uncorrected": {seed: sndr_of(log, uncorrected=True) for seed, log in kit_logs.items()},
     }
 
     worst_seed, _ = worst({seed: result[0] for seed, result in sets["sndr"].items()})

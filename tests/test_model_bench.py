@@ -79,6 +79,28 @@ def test_sndr_takes_the_last_conversions():
     assert sndr > 59
 
 
+def test_uncorrected_codes_are_the_upper_bits_of_code_raw():
+    codes = np.clip(np.floor(np.array(model_bench.tone(1.0)) * 512 + 512), 0, 1023).astype(int)
+    # code held at mid-scale, code_raw carries the tone with its lowest bit set
+    log = "".join(f"rufsar_code time_ns {1000.0 * (n + 1):.3f} code 512 code_raw {2 * code + 1} corrected_32 0\n"
+                  for n, code in enumerate(codes))
+    sndr, read = model_bench.sndr_of(log, uncorrected=True)
+    assert sndr == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.3)
+    assert list(read) == list(codes)
+    with pytest.raises((model_bench.BenchError, ValueError)):
+        model_bench.sndr_of(log)
+
+
+def test_corrected_codes_ignore_code_raw():
+    codes = np.clip(np.floor(np.array(model_bench.tone(1.0)) * 512 + 512), 0, 1023).astype(int)
+    log = "".join(f"rufsar_code time_ns {1000.0 * (n + 1):.3f} code {code} code_raw 1024 corrected_32 0\n"
+                  for n, code in enumerate(codes))
+    _, read = model_bench.sndr_of(log)
+    assert list(read) == list(codes)
+    with pytest.raises((model_bench.BenchError, ValueError)):
+        model_bench.sndr_of(log, uncorrected=True)
+
+
 @pytest.mark.parametrize("text", ["", code_log([512] * 100), code_log(range(1024)).replace("code 17 ", "code x ")])
 def test_sndr_of_a_short_or_garbled_log_fails(text):
     with pytest.raises((model_bench.BenchError, model_run.ModelError, ValueError)):
