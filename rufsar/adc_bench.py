@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from rufsar import capacitance, ctrl_log, measure, model_bench, model_run
-from rufsar.schedule import (CLOCK, CLOCK_EDGE, DC_POINTS, RESET_RELEASE, SHORTED, conversion_start, dc_inputs, edge, full_scale,
-                             input_pwl)
+from rufsar.schedule import (CLOCK, CLOCK_EDGE, DC_POINTS, RESET_RELEASE, SHORTED, conversion_end, conversion_start, dc_inputs,
+                             edge, error_code_edge, full_scale, input_pwl, sub_measurement_start)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/adc.sp"
@@ -24,10 +24,10 @@ PROBE_MARK = "* capacitance probes\n"
 # Unit MIM capacitance at the kit's capacitor corners, W = L = 1 um
 UNIT_CAPACITANCE = {"typ": 2.645e-15, "high": 3.46e-15, "low": 1.98e-15}
 
-# Residue check at K = 16: the offset conversions, then bit 9's p and n sub-measurements
+# Residue check at K = 16: bit 9's p and n sub-measurements, which open the error-code phase.
+# The run stops two edges after bit 9's code is stored.
 RESIDUE_AVERAGING = 2
-RESIDUE_OFFSET_EDGES = 16 * 15
-RESIDUE_SUB_EDGES = 16 * 10
+RESIDUE_TAIL_EDGES = 2
 
 
 class BenchError(RuntimeError):
@@ -49,9 +49,14 @@ def top_level(skew):
     return replaced + (ROOT / "benches/rufsar_cdac_skew.spice").read_text()
 
 
+def residue_stop():
+    return edge(error_code_edge(9, RESIDUE_AVERAGING) + RESIDUE_TAIL_EDGES)
+
+
 def residue_pwl(vref, sign):
-    """PWL of one input for the residue check: at the rails, reversed between the p and n sub-measurements."""
-    change = edge(RESIDUE_OFFSET_EDGES + RESIDUE_SUB_EDGES) - CLOCK / 2
+    """PWL of one input for the residue check: at the rails, reversed between the p and n sub-measurements.
+    The change falls in the middle of the first n precharge cycle."""
+    change = edge(sub_measurement_start(9, "n", 0, RESIDUE_AVERAGING)) + CLOCK / 2
     low, high = (0.0, vref) if sign > 0 else (vref, 0.0)
     return f"0 {low:.6f} {change:.4e} {low:.6f} {change + 10e-9:.4e} {high:.6f}"
 
@@ -121,7 +126,7 @@ def conversion_figures(conversions, differential):
     if len(conversions) < expected:
         raise BenchError(f"the controller gave {len(conversions)} conversions, the bench needs {expected}")
     for number, (time, *_) in enumerate(conversions[:expected]):
-        due = edge(conversion_start(number) + 15)
+        due = edge(conversion_end(number))
         if abs(time - due) > CLOCK / 2:
             raise BenchError(f"conversion {number} ended at {time * 1e9:.1f} ns, the bench expected {due * 1e9:.1f} ns")
     _, _, shorted_raw, shorted_corrected = conversions[0]
@@ -222,11 +227,11 @@ def main(argv=None):
     differential = dc_inputs(scale)
     step = time_step(args.max_step)
     if args.residue:
-        piece = inputs_piece(residue_pwl(vref, 1), residue_pwl(vref, -1), RESIDUE_AVERAGING,
-                             edge(RESIDUE_OFFSET_EDGES + 2 * RESIDUE_SUB_EDGES + 2), max_step=step)
+        piece = inputs_piece(residue_pwl(vref, 1), residue_pwl(vref, -1), RESIDUE_AVERAGING, residue_stop(),
+                             max_step=step)
     else:
         piece = inputs_piece(input_pwl(differential, vcm, 1), input_pwl(differential, vcm, -1), 0,
-                             edge(conversion_start(len(differential)) + 2), bool(args.corr_en), step)
+                             edge(conversion_end(len(differential) - 1) + 2), bool(args.corr_en), step)
     (folder / "inputs.spice").write_text(piece)
     (folder / "adc.sp").write_text(deck(capacitance.probes(caps) + model_bench.load_probes(caps)))
 

@@ -89,11 +89,18 @@ def test_residue_inputs_sit_at_the_rails_and_reverse_between_p_and_n():
     minus = [float(word) for word in adc_bench.residue_pwl(1.2, -1).split()]
     assert plus[1] == 0.0 and plus[-1] == 1.2
     assert minus[1] == 1.2 and minus[-1] == 0.0
-    # The change falls in the first n precharge, after the last p decision
+    # The change falls in the first n precharge, after the last p decision. At K = 16 the p
+    # sub-measurements of bit 9 take the first 160 edges.
     change = plus[2]
-    last_p = schedule.edge(adc_bench.RESIDUE_OFFSET_EDGES + adc_bench.RESIDUE_SUB_EDGES - 1)
-    first_n_release = schedule.edge(adc_bench.RESIDUE_OFFSET_EDGES + adc_bench.RESIDUE_SUB_EDGES + 3)
-    assert last_p < change < first_n_release
+    first_n = schedule.sub_measurement_start(9, "n", 0, adc_bench.RESIDUE_AVERAGING)
+    assert first_n == 159
+    assert schedule.edge(first_n) < change < schedule.edge(first_n + 4)
+
+
+def test_residue_run_stops_just_after_bit_9_is_stored():
+    stored = schedule.error_code_edge(9, adc_bench.RESIDUE_AVERAGING)
+    assert stored == 320
+    assert schedule.edge(stored) < adc_bench.residue_stop() < schedule.edge(stored + 4)
 
 
 def test_error_code_is_read_once_and_in_lsb():
