@@ -56,6 +56,10 @@ xadc vdd 0 vref vcm vip vin sample top_vcm strobe
 * The integrating nodes ramp by about 1 V while their difference carries the decision, so
 * the default reltol of 1e-3 left decisions on 1 mV inputs wrong at ss_cold.
 .options reltol=1e-4
+* Device bypass and KLU halve the CPU time of a run. They move the comparator's input by
+* about 10 uV, so on a nominal array a decision that sits at the trip point (the first of a
+* sub-measurement, whose residue is near zero) can go the other way.
+.options bypass=1 klu
 
 .control
 * One thread a run: OpenMP's helper threads spin on a shared machine
