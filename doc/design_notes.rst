@@ -190,6 +190,80 @@ The first settling run took 7.7 minutes.
    A 10 ps input edge forced 30,000 time points. At 50 ps the settling time moved by
    0.02 ns and the run takes under 2 minutes.
 
+Controller
+----------
+
+The controller runs on the 16 MHz clock and has two register groups. The conversion group
+(step counter, phase, the eleven decisions, the driver selects, sample, top_vcm, the strobe
+enable, the correction accumulator, code, code_raw and valid) works in every conversion.
+The calibration group (error codes, the residue sum, repeat and bit counters, the offset
+and its sum, and the copy of cal_avg) only works during the error-code phase. Its clock
+passes a latch-based gate whose enable is ~cal_done | ~rst_n, so the group is frozen from
+the edge that raises cal_done until the next reset, and a reset of a single edge still
+reaches it. cal_avg is copied into the group at every edge with rst_n low.
+
+After reset we measure the errors first, bit 9 down to bit 4, K sub-measurements of the p
+array and then K of the n array, 10 cycles each. Each bit's code is stored one edge after
+its last n sub-measurement, and the codes shift up a chain of six registers, so no index
+into a register file is built. The top plates are then held at vcm for 16 cycles, and K
+offset conversions of 16 cycles follow. They use the same serial correction as every later
+conversion, so OS is the plain mean of K corrected values. cal_done rises at the edge that
+writes OS, 151 edges after the first one with rst_n high at K = 1 and 2,191 at K = 16.
+
+The correction is accumulated one MSB a cycle. At the edges that end cycles 4 to 9 the
+accumulator adds E_i when the decision just taken is 1 and subtracts it when it is 0, so
+the path from dec to any register passes one adder. Cycle 15 adds the raw value, the
+accumulator and -OS, and code, code_raw and valid are registered at its end, one cycle
+later than in the first controller. The accumulator and the result registers sit behind
+gates of their own that open only in cycles 4 to 9 and in cycle 15 (and in reset), and the
+operands of the cycle-15 adder are held at zero in the other cycles, so nothing switches
+between the events that use it.
+
+The strobe is strobe_enable & ~clk. Its gate is a clock gate on ~clk, whose latch is
+transparent while clk is high and closed while the strobe may be high, so a late enable
+can't glitch it. Every gate is the kit's sky130_fd_sc_hd__dlclkp in synthesis and a latch
+with an AND gate in simulation, and the flow times each enable as a clock-gating check.
+
+The controller took 773 uW, 37 times the analog part.
+   In the first controller the 287 calibration flip-flops were clocked in every cycle for
+   ever, a multiplier formed each E_i times its count of ones from operands that the
+   free-running step counter selected, and a 4-bit index into error codes 4 to 9 built
+   two extra words of flip-flops with no reset. The offset conversions now come after the
+   error measurements and use the serial correction, so no multiplier is left, and the
+   calibration group is gated off after cal_done. With those two gates only the routed
+   netlist read 204.8 uW, over the 200 uW budget, so the accumulator and the result
+   registers got gates of their own inside the conversion group. The flow's routed netlist
+   now reads 198.1 uW at 1 MS/s in 2,942 cells (20,453 um2), against 773 uW in 5,185 cells.
+
+A change of cal_avg during the error-code phase mixed two values of K.
+   The first controller read cal_avg in every cycle. Changed from 1 to 0 at 20 us, it gave
+   E_6 to E_4 of 255, -129 and -64 in 1/32 LSB against -1, -1 and 0, and cal_overrange
+   stayed low. The copy in the calibration group fixes K from reset to reset. The
+   controller bench changes cal_avg from 1 to 0 and from 0 to 3 in the middle of the
+   phase and expects the codes of the first value, and it resets for one edge after
+   cal_done with a new cal_avg and expects the new K and new codes.
+
+The offset conversion read up to 1.5 LSB below the shorted input at ss_cold.
+   With the offset conversions moved behind the error measurements, the clean-clone CI
+   run read offset_after of 2.5 LSB in ss_cold sample 3 (OS -1.25 LSB, where the first
+   controller had +1.25) and 0.5 LSB more negative OS in sample 2, while every error code
+   and every DC code was unchanged. Saving the top plates showed the cause. At the end of
+   the last n sub-measurement every bottom plate returns to vcm at once, which kicks both
+   top plates from 0.6 V to about 1.14 V. The top-plate switches, with 0.6 V of body bias
+   at ss_cold, slew back for about 120 ns, and the two sides slew unequally, so the
+   difference reaches -113 mV before it settles with about 25 ns. After the four precharge
+   cycles of the offset conversion 2.7 mV was left, and the first decision saw -2.05 mV,
+   enough to flip b9 against the comparator's own offset. A sub-measurement's precharge
+   moves C_i and the lower capacitors of one side in opposite directions, so its kick is
+   far smaller. The controller now holds the top plates at vcm for one more conversion time (16 cycles)
+   before the first offset conversion.
+
+Two checks of the controller bench failed while printing equal values.
+   Twice a comparison of a stored error code with its expected value reported a mismatch
+   whose message printed the same value on both sides ("E_6 stored as -11/32, want
+   -11/32"). Taking the hierarchical value into a variable before comparing it cleared
+   both. We did not find the cause in Icarus.
+
 Controller in ngspice
 ---------------------
 
@@ -275,8 +349,8 @@ Every ngspice run spent CPU on OpenMP's helper threads.
    one tt whole-ADC deck, one with KLU, started together with num_threads=1 while the
    same deck ran with the default, took 12 min 47 s (754 s of CPU) and 11 min 03 s,
    against about 25 minutes for the default. All three gave the same codes and error
-   codes. Every deck now sets num_threads=1 before its analysis. KLU stays off, because it
-   flipped a zero-input decision before (see above).
+   codes. Every deck now sets num_threads=1 before its analysis. KLU stayed off then,
+   because it had flipped a zero-input decision (see above). It is on now (Run time).
 
 The first skewed array could not fail skew_linearity.
    With two units of C9 a side on Vcm the uncorrected six points sat 0.95 LSB off the
@@ -286,6 +360,83 @@ The first skewed array could not fail skew_linearity.
    0.24 LSB (old comparator). A recorded run with corr_en low (``signoff sim
    signoff/rufsar.toml adc_skew --corner tt -D corr_en=0``, new comparator, reltol 1e-3)
    missed skew_linearity at 3.2 LSB.
+
+Run time
+--------
+
+Nearly all of CI's time goes into ngspice's transient runs of the top level, and within
+each time point nearly all of it into evaluating MOSFETs. We profiled a nominal ss_cold
+whole-ADC deck cut to 3 us on one thread (``rusage all``): 171 s of transient, of which
+121 s device load, 27 s LU factor and 10 s solve, over 10,985 time points (2,584 of them
+rejected) and 37,854 iterations. That is about 180 accepted points a clock cycle: 67 in
+the 2 ns after the rising edge, where the drivers switch and the comparator resets, 41
+over the 4 ns of integration and 24 in the latch's regeneration. There are about four
+breakpoints a cycle (the clock's corners, the controller's 200 ps bridge ramps and the
+strobe), and the step restarts at 5 to 100 ps after each. The Icarus thread of d_cosim
+used 2.0 to 2.8 s of CPU in a whole run, under 0.5 %.
+
+The drivers set the cost of a point. They hold 880 of the top level's 950 MOSFETs, 38 of
+each slice's 42 being break-before-make logic. In a 2.5 us copy of the deck with the
+drivers replaced by ideal switches (a measurement only) the run fell from 63.3 s to 5.8 s
+with 8,226 points against 8,816 and the same code for bit 9. The sampler bench, whose
+drivers sit at Vcm for the whole run, ran about ten times faster with them replaced by
+resistors, with 2,217 accepted points against 2,237, although device bypass was on.
+
+The whole-ADC benches run with device bypass and KLU.
+   Together they took the CPU time of a nominal run from 1,219 s to 578 s at ss_cold and
+   from 1,018 s to 634 s at ff_hot (new controller, loaded machine). Every code, error
+   code and result line was identical with and without them at both corners, and every
+   printed figure was the same within its last digit (supply current within 3 nA). On
+   the first controller at ss_cold the same options moved E_9 from 0 to -1/8 LSB: the
+   first decision of bit 9's n sub-measurement saw 0.257 mV against 0.248 mV with the
+   comparator's trip point near 0.25 mV, and regenerated in 7.5 ns against about 6.8 ns
+   for its other small inputs, so it sat on the trip point (review case 23). Both values
+   lie within 0.07 LSB of the reference (-0.055 LSB). KLU alone had flipped a zero-input
+   decision of the first controller before, which is why it had stayed off.
+
+The residue run stops once bit 9's code is stored.
+   With the error measurements first, bit 9's K = 16 sub-measurements come right after
+   reset, and the run ends two edges after bit 9's code is stored, at edge 322 (20.3 us)
+   in place of 562 (35.3 us). e9_error_lsb read 0.0317 LSB at ff_hot, as before, in
+   11 minutes of CPU on a loaded machine against 42 to 52 minutes of wall time in CI.
+
+The model bench takes the uncorrected SNDR from the calibrated runs.
+   With corr_en low the controller puts out code_raw's upper ten bits, and no decision
+   depends on corr_en, so the corr_en-low runs were repeats of the calibrated ones. The
+   bench now takes the uncorrected codes from the calibrated runs' code_raw, 60 model runs
+   a corner in place of 80. All 42 figures and the seed table were identical at tt and
+   ff_hot, and a corner's CPU fell from 885 s to 741 s (tt) and 753 s to 587 s (ff_hot).
+   The 60 Icarus runs of the model take about 9 of those minutes.
+
+The faults are aimed at cheaper rows.
+   The comparator's missing reset device was caught by comparator_history, which reran
+   15 floating-input runs (18 minutes). With the fault the comparator_speed bench's second
+   strobe never decides high, so comparator_decision has no value at any corner and fails
+   (24 s of reruns). The boost-capacitor fault reran the sndr row's three model benches
+   (25 minutes). It is now aimed at the own row sndr_tt, the same figure at tt alone,
+   which read 37.8 dB with the fault (about 12 minutes).
+
+Faster settings that moved the figures were not taken.
+   ngspice drops trtol to 1 wherever XSPICE devices are present. With xtrtol = 7 (and
+   bypass and KLU) a nominal ss_cold run took 6.6 minutes of CPU, but its error codes
+   moved (E_8 from +1/8 to -1/8 LSB) and its uncorrected linearity went from 0.157 to
+   0.538 LSB, so decisions other than the zero-input ones moved too. xtrtol = 2 took 8.1
+   minutes of CPU a run and still moved E_9 of the nominal ss_cold run from 0 to -1/8 LSB
+   and the codes of sample 2. In the sampler bench a copy of the drivers cut down to their
+   switches and the gates that drive them ran three times faster, but moved the samples
+   held after ten strobes by up to 117 uV at ff_hot and the SFDR from 83.28 to 82.98 dB,
+   and a bench must show the drivers as the converter has them. comparator_history's 100
+   ps largest step sets all of its 5,743 points, and 200 ps and 400 ps moved history_mv
+   from 0.0018 to 0.0055 and 0.0236 mV.
+
+The CPU budget is not met.
+   The whole-ADC runs now take about 10 minutes of CPU at ss_cold against 6, the skewed
+   run about 11 against 6, the sampler runs about 37 against 8, a model bench about 10
+   to 12 against 5 and a comparator_history run about 1.4 against 0.5. The cause is the
+   same in each: every time point evaluates the drivers' 880 transistors. A driver slice
+   with far fewer devices is the lead, and it is a change of the product, which will be
+   made and reviewed as a design change of its own with the adc, dac_settling and supply
+   rows rerun.
 
 Controller in the OpenROAD flow
 -------------------------------
@@ -303,6 +454,24 @@ check_drc found one li1 fault that the router had not counted.
    held eight met3 spacing faults after 13 passes of the router, when it was stopped, so
    the floorplan stays.
 
+The flow ran on one core and synthesis never got a clock period.
+   Under the sign-off OMP_NUM_THREADS is 1, and nproc follows it, so the flow script gave
+   ORFS one core and the flow took 21 minutes. flow/run.sh now counts the processors
+   without that variable and takes at most two. The SDC gave the period as ``$period``,
+   which the flow reads as text for synthesis, so Yosys and ABC worked with no clock
+   period. The SDC now gives 62.5 ns as a number.
+
+The strobe's enable was a false path.
+   strobe = strobe_enable & ~clk was cut from timing in the SDC, so a skew between the
+   enable's flip-flop and the gate could glitch the strobe at the sampling edge unseen. The
+   enable now passes the clock gate on ~clk, and STA checks it as a clock-gating check
+   (30.5 ns setup and 31.7 ns hold slack at the slow corner). No path is false.
+
+Eleven met3 spacing faults stayed at the block's right edge.
+   With the smaller controller the router left 11 met3 spacing faults between pins on the
+   right edge and the VDD ring. A core margin of 4 um removed them, and the routed block
+   has no violation in the router's report or in check_drc.
+
 Open items
 ----------
 
@@ -318,14 +487,6 @@ The sampler bench counts the array's own wiring as C_top.
    it sets its full-scale tone about 0.5 dB below the real full scale. The adc bench
    places its DC points at 90 % of a full scale estimated with 150 fF, which stays inside
    the real one at every corner.
-
-The controller takes most of the converter's power.
-   The flow reports about 0.77 mW for the controller at 1 MS/s (typical corner, activity
-   from an Icarus run of the routed netlist over 64 conversions), against about 21 uW
-   for the analog part. The clock tree and the 370 flip-flops, all clocked in every cycle,
-   take most of it, although the error codes, the offset and the calibration sums change
-   only during the error-code phase. Gating the clock of those registers after cal_done
-   is the first step to take. The figure of merit in the datasheet includes this power.
 
 The model's gain differs from the transistors' by about 0.2 %.
    model_agreement read 1 LSB, its limit, at ff_hot and in two ss_cold samples. In the

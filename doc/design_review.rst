@@ -6,8 +6,15 @@ alone: its budgets were recomputed, concrete cases were worked through its seque
 small behavioural scripts checked the calibration arithmetic. No circuit was simulated
 for cases 1 to 11 (10 and 11 came from a second reading of the plan). Cases 12 to 23 come
 from the first whole circuit: its netlists, benches and measurements were read, and its
-benches were rerun at single corners with extra probes. For each case the table names the
-run or test that now covers it. No limit of the specification was eased for any of them.
+benches were rerun at single corners with extra probes. Cases 24 to 35 come from a review
+of the signed-off converter: its netlists, RTL, benches, model and notes were read, the
+whole of CI was run in a clean clone, and small decks of the sampler, comparator and
+drivers, start-up decks of the sampler, a synthesis of the controller with a gate-level
+power run and a controller testbench with forbidden inputs were run. Cases 36 to 40 come
+from a reading of the changed plan, and case 41 from a run of the skewed-array bench on an
+array with unit faults that the project's benches never used. For each case the table
+names the run or test that now covers it, or the later work that will. No limit of the
+specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +240,132 @@ run or test that now covers it. No limit of the specification was eased for any 
        at ss_cold.
      - One adc run at each corner with the maximum time step halved, recorded in the
        design notes.
+   * - 24
+     - CI is too slow to land where it runs. A clean-clone run took 1 h 49 min on 8 cores
+       and about 610 minutes of runs, so a CI machine of two cores can't finish in its 120
+       minutes. A whole-ADC run took 23 to 28 minutes against its 6-minute budget, the
+       residue run 42 against 10, each sampler run 36 to 40 and the fault reruns 43.5.
+     - high
+     - A budget for every run and about 170 CPU-minutes in all (architecture, CPU). Device
+       bypass and KLU in the whole-ADC benches, the residue run stopped once bit 9's code
+       is stored, sndr_uncorrected from the calibrated runs' code_raw, and the faults
+       aimed at cheaper rows, each with its figures shown unchanged. Not met: the drivers'
+       880 transistors set about 90 % of the cost of every time point, and the sampler
+       runs stay at about 37 CPU-minutes (design notes, Run time).
+     - The clean-clone CI run with each run's time, recorded in the README. The two-core
+       run was not made, since the sum of the runs exceeds what two cores finish in 100
+       minutes.
+   * - 25
+     - The sampler's inner rails are a cross-coupled pair with a second stable state.
+       Started with vdd_low at 0 V and vss_high at vdd they stayed there for 6 us at
+       ss_cold and ff_hot.
+     - high
+     - Rails with one operating point or a start-up path (architecture, Start-up).
+     - Later work: the locked row sampler_startup, pending until its bench is built.
+   * - 26
+     - The model's sampler has no linear gain term, and at ff_hot the sampler's gain of
+       1.00103 is 0.46 LSB at the adc bench's outer points, so model_agreement reads its 1
+       LSB limit.
+     - medium
+     - a1, a2 and a3 fitted together on the sampler run's held samples.
+     - Later work: model_agreement with the unrounded difference printed.
+   * - 27
+     - The controller took 773 uW, 37 times the analog part. The calibration flip-flops
+       were clocked in every cycle, a multiplier switched for ever, and a 4-bit index
+       built extra flip-flops.
+     - medium
+     - The calibration group on a gated clock from cal_done, the correction accumulated
+       one MSB a cycle, the offset as the mean of corrected conversions, error codes in a
+       shift chain. The accumulator and the result registers got gates of their own.
+     - logic_power from the routed netlist (198.1 uW in the flow bench's run, budget 200
+       uW), the controller bench.
+   * - 28
+     - A change of cal_avg during the error-code phase gave wrong codes with no flag.
+     - medium
+     - cal_avg copied into the calibration group at reset and held until the next reset.
+     - Controller bench cases that change cal_avg from 1 to 0 and from 0 to 3 in the
+       middle of the phase.
+   * - 29
+     - sampler_device_voltage never drives the top of the input range. A DC input of 1.2 V
+       at ss_cold puts 1.713 V (1.008 vdd) across xoff_n.
+     - medium
+     - DC points at the range ends in the sampler bench; xoff mended.
+     - Later work: sampler_device_voltage over those points.
+   * - 30
+     - The comparator's offset margin is thinner than its row shows: 2.13 mV over 300
+       samples against 1.91 mV over CI's 30.
+     - medium
+     - A larger pair when the comparator is drawn.
+     - Later work: a recorded 300-sample run of comparator_offset.
+   * - 31
+     - The strobe's enable was a false path, so a clock skew could glitch the strobe at
+       the sampling edge.
+     - low
+     - The enable passes a clock gate on ~clk (the kit's dlclkp in synthesis), timed as a
+       clock gate.
+     - The flow's STA, which reports the gate's clock-gating check, with no false path in
+       the SDC.
+   * - 32
+     - The SDC gave the period as text, so synthesis got no clock period.
+     - low
+     - The period as a number in the SDC.
+     - The flow's log.
+   * - 33
+     - Overshoot is held to a different standard in each block (comparator xpup 2.016 V of
+       Vgs at ff_hot, drivers' bit-3 ref_gate 1.955 V).
+     - low
+     - One device-voltage rule for every block.
+     - Later work, when the comparator is drawn.
+   * - 34
+     - The model runs silently on a configuration with no cap lines or with one side
+       missing.
+     - low
+     - The model refuses a configuration that lacks any cap line or value.
+     - Later work: pytest cases of those configurations.
+   * - 35
+     - At the kit's matching the calibrated code reads 58.8 dB against 59.4 uncorrected,
+       because the last rounding pairs the half-LSB levels differently from code to code.
+     - medium
+     - A quarter-LSB output beside the 10-bit code, then a rounding that never loses to
+       the uncorrected code.
+     - Later work: the SNDR of code_fine beside that of code.
+   * - 36
+     - With cal_done raised when E_4 is stored, the gate closes before the offset
+       conversions, so at K = 1 OS stays 0.
+     - high
+     - cal_done rises at the edge that writes OS.
+     - Controller bench cases with offsets of +-3 LSB at K = 1 and K = 64.
+   * - 37
+     - A reset of one clock edge after calibration reaches only the ungated registers if
+       the gate's enable is ~cal_done alone.
+     - high
+     - Enable ~cal_done | ~rst_n, and a minimum reset of one edge stated in the datasheet.
+     - Controller bench: one-edge resets after cal_done with cal_avg changed (K = 4 to 16
+       to 1), checking K and every code.
+   * - 38
+     - The start-up figure as first written could pass stuck rails.
+     - high
+     - Settled means within 10 mV of the correct state's levels, every case runs 10 us
+       after vdd settles, and the end levels are printed.
+     - Later work: sampler_startup.
+   * - 39
+     - a1 taken as the held fundamental over the source's also holds 3 HD3, which the
+       model's cubic term adds again.
+     - medium
+     - a1, a2 and a3 fitted together by least squares.
+     - Later work: a pytest case with a1 = 1.001 and HD3 of -66 dB.
+   * - 40
+     - The per-run budgets left out the skewed, short and array runs and underpriced the
+       fault reruns.
+     - medium
+     - Every run budgeted, about 170 CPU-minutes in all. The residue run stops at bit 9's
+       code, and sndr_uncorrected comes from code_raw.
+     - The CI run with each run's time in the README. Not met (case 24).
+   * - 41
+     - On an array whose bit-9 step exceeds the lower steps by 3.5 LSB, model_error_lsb
+       read 3.6 LSB, because the model's offset is taken from the transistors' OS, which a
+       dead band makes ambiguous.
+     - low
+     - Derive the model's comparator offset from the comparator at the same corner and
+       sample.
+     - Later work: the skewed-array bench's model_error_lsb.

@@ -2,8 +2,8 @@
 //
 // After reset we measure the six MSB errors (bits 9 down to 4, K = 4^cal_avg sub-measurements of
 // the p array and then K of the n array, each a precharge, a switch and five decisions on the LSB
-// side), then make K offset conversions whose mean corrected value is the offset, and then convert
-// without end. Every conversion adds or subtracts one error code a cycle as the MSB decisions come
+// side), hold the top plates at vcm for one conversion time, then make K offset conversions whose
+// mean corrected value is the offset, and then convert without end. Every conversion adds or subtracts one error code a cycle as the MSB decisions come
 // in, so cycle 15 only adds the raw value, the accumulator and the offset. The calibration
 // registers run on a clock that is gated off from the edge that raises cal_done until the next reset.
 `timescale 1ns / 1ps
@@ -38,6 +38,7 @@ module rufsar_ctrl (
 
   typedef enum logic [1:0] {
     MEASURE,
+    SETTLE,
     OFFSET,
     CONVERT
   } phase_t;
@@ -73,7 +74,7 @@ module rufsar_ctrl (
   );
   rufsar_clock_gate correction_gate (
       .clock (clk),
-      .enable((phase != MEASURE && step >= 4'd4 && step <= 4'd9) | ~rst_n),
+      .enable(((phase == OFFSET || phase == CONVERT) && step >= 4'd4 && step <= 4'd9) | ~rst_n),
       .gated (correction_clk)
   );
   rufsar_clock_gate result_gate (
@@ -222,11 +223,18 @@ module rufsar_ctrl (
             else if (!side_n) precharge(msb, 1'b1);
             else if (msb != 4'd4) precharge(msb - 4'd1, 1'b0);
             else begin
-              phase <= OFFSET;
+              phase <= SETTLE;
               top_vcm <= 1'b1;
               set_vcm();
             end
           end
+
+        // Every bottom plate returns to vcm at once here and kicks both top plates by about
+        // 0.5 V. At ss_cold the top-plate switches slew back for about 120 ns and then settle
+        // with 25 ns, which left 2.7 mV after an offset conversion's four precharge cycles, so
+        // the plates are held at vcm for one more conversion time first.
+        SETTLE:
+          if (step == 4'd15) phase <= OFFSET;
 
         // Conversion: track (or precharge for an offset conversion) in 0-3, b9 in 4, C9..C1
         // switched after b9..b1, C0 after b0, b(-1) read at the end of 14, the value formed in 15
@@ -264,8 +272,6 @@ module rufsar_ctrl (
               top_vcm <= 1'b1;
             end
           end
-
-        default: phase <= MEASURE;
       endcase
     end
   end

@@ -13,6 +13,7 @@ TOP_CAPACITANCE = 0.15e-12              # C_top budget a side, for the input ran
 
 
 SUB_MEASUREMENT_EDGES = 10
+SETTLE_EDGES = 16                       # top plates held at vcm before the offset conversions
 MEASURED_BITS = tuple(range(9, 3, -1))
 
 
@@ -23,9 +24,11 @@ def repeats(averaging=0):
 
 def calibration_edges(averaging=0):
     """Edges of the error-code phase, counted from the first one with rst_n high: 12 x K
-    sub-measurements of 10 edges, then K offset conversions of 16. The last of them writes the
-    offset, raises cal_done and starts the first conversion's tracking."""
-    return (len(MEASURED_BITS) * 2 * SUB_MEASUREMENT_EDGES + CONVERSION_EDGES) * repeats(averaging)
+    sub-measurements of 10 edges, 16 edges with the top plates at vcm, then K offset
+    conversions of 16. The last of them writes the offset, raises cal_done and starts the
+    first conversion's tracking."""
+    return ((len(MEASURED_BITS) * 2 * SUB_MEASUREMENT_EDGES + CONVERSION_EDGES) * repeats(averaging)
+            + SETTLE_EDGES)
 
 
 def edge(index):
@@ -52,7 +55,8 @@ def offset_conversion_start(number, averaging=0):
     """Edge that starts the precharge of offset conversion `number`."""
     if not 0 <= number < repeats(averaging):
         raise ValueError(f"no offset conversion {number} at K = {repeats(averaging)}")
-    return len(MEASURED_BITS) * 2 * SUB_MEASUREMENT_EDGES * repeats(averaging) + CONVERSION_EDGES * number - 1
+    return (len(MEASURED_BITS) * 2 * SUB_MEASUREMENT_EDGES * repeats(averaging) + SETTLE_EDGES
+            + CONVERSION_EDGES * number - 1)
 
 
 def cal_done_edge(averaging=0):

@@ -399,6 +399,11 @@ module rufsar_ctrl_tb;
       error_expected = error_ref[i];
     end
 
+    // Top plates at vcm with every bottom plate at vcm for one conversion time
+    e_top_vcm = 1'b1;
+    set_drivers('0, '0, '0, '0);
+    repeat (16) cycle();
+
     offset_sum = 0;
     for (int r = 0; r < repeats; r++) begin
       offset_conversion(r);

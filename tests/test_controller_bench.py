@@ -34,11 +34,11 @@ def test_a_missing_or_garbled_summary_fails(text):
 
 
 def test_minimum_checks_follow_the_schedule():
-    # Four reset cycles, 135 cycles of calibration at K = 1 and 16 a conversion, two checks each
+    # Four reset cycles, 151 cycles of calibration at K = 1 and 16 a conversion, two checks each
     plan = ["calibrate 0 0 4", "convert 0.0 1", "convert 0.1 0"]
-    assert controller_bench.minimum_checks(plan) == 2 * (4 + 135 + 32)
-    # At K = 4 the phase takes 12 x 4 x 10 + 4 x 16 - 1 cycles, here after a reset of one edge
-    assert controller_bench.minimum_checks(["calibrate 1 0 1"]) == 2 * (1 + 543)
+    assert controller_bench.minimum_checks(plan) == 2 * (4 + 151 + 32)
+    # At K = 4 the phase takes 12 x 4 x 10 + 16 + 4 x 16 - 1 cycles, here after a reset of one edge
+    assert controller_bench.minimum_checks(["calibrate 1 0 1"]) == 2 * (1 + 559)
 
 
 def test_calibrate_lines_carry_the_reset_length():
@@ -48,16 +48,16 @@ def test_calibrate_lines_carry_the_reset_length():
 
 def test_minimum_checks_stop_at_an_interrupt():
     plan = ["calibrate 0 160 4", "convert 0.0 1", "convert 0.0 1", "calibrate 0 37 4", "calibrate 0 0 4"]
-    assert controller_bench.minimum_checks(plan) == 2 * ((4 + 159) + (4 + 36) + (4 + 135))
+    assert controller_bench.minimum_checks(plan) == 2 * ((4 + 159) + (4 + 36) + (4 + 151))
     # An interrupt later than the plan reaches changes nothing
-    assert controller_bench.minimum_checks(["calibrate 0 9999 4"]) == 2 * (4 + 135)
+    assert controller_bench.minimum_checks(["calibrate 0 9999 4"]) == 2 * (4 + 151)
 
 
 def test_fewer_checks_than_the_plan_needs_fail():
     plan = ["calibrate 0 0 4"]
-    assert controller_bench.judge_case("case skew_k1 checks 278 failures 0\n", case(plan)) == (278, 0)
+    assert controller_bench.judge_case("case skew_k1 checks 310 failures 0\n", case(plan)) == (310, 0)
     with pytest.raises(BenchError):
-        controller_bench.judge_case("case skew_k1 checks 277 failures 0\n", case(plan))
+        controller_bench.judge_case("case skew_k1 checks 309 failures 0\n", case(plan))
 
 
 def test_reset_test_is_read():

@@ -91,17 +91,17 @@ def test_nominal_array_converts_the_dc_points(vvp, tmp_path):
 
 
 def test_schedule_known_answers():
-    # K = 1: 12 sub-measurements of 10 edges and one offset conversion of 16
-    assert schedule.calibration_edges(0) == 136
-    assert schedule.cal_done_edge(0) == schedule.conversion_start(0) == 135
-    assert schedule.sampling_instant(0) == 139 and schedule.conversion_end(0) == 151
+    # K = 1: 12 sub-measurements of 10 edges, 16 edges at vcm and one offset conversion of 16
+    assert schedule.calibration_edges(0) == 152
+    assert schedule.cal_done_edge(0) == schedule.conversion_start(0) == 151
+    assert schedule.sampling_instant(0) == 155 and schedule.conversion_end(0) == 167
     assert schedule.error_code_edge(9) == 20 and schedule.error_code_edge(4) == 120
-    assert schedule.sub_measurement_start(9, "n") == 9 and schedule.offset_conversion_start(0) == 119
+    assert schedule.sub_measurement_start(9, "n") == 9 and schedule.offset_conversion_start(0) == 135
     # K = 16
-    assert schedule.cal_done_edge(2) == 2175 and schedule.conversion_start(1, 2) == 2191
+    assert schedule.cal_done_edge(2) == 2191 and schedule.conversion_start(1, 2) == 2207
     assert schedule.error_code_edge(9, 2) == 320 and schedule.error_code_edge(8, 2) == 640
     assert schedule.sub_measurement_start(9, "n", 0, 2) == 159 and schedule.sub_measurement_start(8, "p", 15, 2) == 469
-    assert schedule.offset_conversion_start(15, 2) == 2159
+    assert schedule.offset_conversion_start(15, 2) == 2175
 
 
 @pytest.mark.parametrize("arguments", [(3, "p", 0, 0), (10, "p", 0, 0), (9, "x", 0, 0), (9, "p", 1, 0), (9, "p", -1, 2)])

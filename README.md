@@ -11,8 +11,9 @@ calibration DAC" (Sections 2 and 3), applied to M = 6 and L = 3. The unit array 
 common-centroid by a klayout.db script, and every bench that includes it simulates Magic's
 extraction of it. A real-number model in SystemVerilog, fed by block simulations at each
 corner, runs the same controller in Icarus for the converter's SNDR, and the controller
-goes through the stock OpenROAD flow on sky130_fd_sc_hd. `doc/datasheet.md` is the
-datasheet.
+goes through the stock OpenROAD flow on sky130_fd_sc_hd. The controller accumulates the
+correction one MSB decision a cycle and gates the clock of its calibration registers off
+once the error codes and the offset are stored. `doc/datasheet.md` is the datasheet.
 
 ```
           vip ─┬─[ bootstrapped switch ]──┬── top_p ───────────────┐
@@ -140,13 +141,13 @@ faults then took 17 minutes. The budgets of 6 minutes for a whole-ADC run at ss_
 |---|---|
 | `adc` | the whole converter on transistors with the controller in d_cosim: reset, error-code phase at K = 1, a shorted-input conversion and six DC inputs over +-90 % of full scale; reference errors from every capacitance between the bottom and top nets of the simulated netlist |
 | `adc_skew` | the same at tt on a test copy of the array with 7, 2, 1 and 1 units of C9, C8, C7 and C6 a side on Vcm |
-| `adc_residue` | the offset conversions and bit 9's sub-measurements at K = 16 at ff_hot, with the inputs at the rails and reversed between p and n |
+| `adc_residue` | bit 9's sub-measurements at K = 16 at ff_hot, with the inputs at the rails and reversed between p and n; the run stops two edges after bit 9's code is stored |
 | `sampler` | the top level with the drivers at Vcm, sample and the strobe driven as the controller does, a full-scale tone near Nyquist, 128 coherent samples |
 | `comparator_history` | the comparator on the array's floating top plates, precharged through a kit switch and released: trip point of the first decision after 344 ns of reset and after a high and a low decision, and every node's excursion beyond the rails |
 | `comparator_offset`, `comparator_noise`, `comparator_speed` | the comparator with the array's capacitance and the top-plate wiring on its inputs |
 | `dac_settling` | bit 9's 256-LSB step through the drivers, the array and the top-plate loads |
-| `model` | block runs at the corner (capacitances of the simulated netlist, the top plates' charge against voltage with the sampler off and the comparator in reset, a 32-sample sampler run for its harmonics, comparator offset and noise), then the real-number model in Icarus at K = 16 over 20 mismatch seeds at the kit's matching and at 3 % unit sigma, a -1 dBFS tone near Nyquist, 1024 samples; also K = 1 and corr_en low |
-| `controller` | the controller's self-checking bench around the model (error-code phase at K = 1 to 64, offsets of +-3 LSB, inputs past both ends, corr_en low, resets in the middle of a conversion and of the error-code phase, a residue at the end of the range) and its reset test in Icarus |
+| `model` | block runs at the corner (capacitances of the simulated netlist, the top plates' charge against voltage with the sampler off and the comparator in reset, a 32-sample sampler run for its harmonics, comparator offset and noise), then the real-number model in Icarus at K = 16 over 20 mismatch seeds at the kit's matching and at 3 % unit sigma, a -1 dBFS tone near Nyquist, 1024 samples; also K = 1, and the uncorrected SNDR from the calibrated runs' code_raw |
+| `controller` | the controller's self-checking bench around the model (error-code phase at K = 1 to 64, offsets of +-3 LSB at K = 1 and K = 64, inputs past both ends, corr_en low, resets in the middle of a conversion and of the error-code phase, one-edge resets after cal_done with a new cal_avg, cal_avg changed during the phase, a residue at the end of the range) and its reset test in Icarus |
 | `flow` | `flow/run.sh`: the stock ORFS sky130hd flow on the controller at 16 MHz, then STA of the routed database at the slow and fast corners with a 5 % derate, the router's checks, and power at 1 MS/s from an Icarus run of the routed netlist |
 | `array` (configuration `rufsar_cdac`) | the extracted array alone: MSB excess over the lower steps, the error of C3 to C0, and the count of MIM devices |
 

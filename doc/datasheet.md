@@ -61,7 +61,7 @@ capacitor must never be high together.
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | 16 MHz conversion clock |
-| rst_n | input | synchronous reset, low active; its release starts the error-code phase |
+| rst_n | input | synchronous reset, low active, for at least one rising edge of clk; its release starts the error-code phase |
 | dec | input | comparator decision, read at the rising clock edge |
 | corr_en | input | high applies the error codes and the offset to `code` |
 | cal_avg[1:0] | input | each measurement of the error-code phase is repeated K = 4^cal_avg times |
@@ -75,7 +75,7 @@ capacitor must never be high together.
 
 | Setting or state | Values | Notes |
 |---|---|---|
-| cal_avg | 0 to 3 (K = 1, 4, 16, 64) | 2 in normal use. It must stay unchanged from the release of rst_n until cal_done. A new K takes effect at the next reset. |
+| cal_avg | 0 to 3 (K = 1, 4, 16, 64) | 2 in normal use. It is taken at the last clock edge with rst_n low and held until the next reset, so a change during the error-code phase has no effect. |
 | corr_en | 0 or 1 | May change at any time. With corr_en low, code is code_raw[10:1], which is how the uncorrected curves below were made. |
 | Error codes E_9 to E_4 | signed, 1/32 LSB | Error of each MSB's differential step, measured after reset. |
 | Offset OS | signed, 1/32 LSB | Corrected value of the offset conversions, subtracted from every result. |
@@ -94,17 +94,17 @@ A conversion takes 16 clock cycles.
 | 4 | sample falls at the rising edge (sampling instant); strobe in the low half gives b9 |
 | 5 to 13 | after each decision b_k, C_k of both sides moves, p to ground and n to vref when b_k = 1; the next decision is strobed in the low half |
 | 13 to 14 | after b0, C0 of one side moves from vcm to ground or vref; b(-1) is read at the end of cycle 14 |
-| 15 | the adder runs, valid rises, sample rises for the next conversion |
+| 15 | the raw value, the accumulated correction and OS are added; code, code_raw and valid are registered at the edge that ends the cycle, and sample rises for the next conversion |
 
 The DAC has the high half of each cycle (31 ns) to settle, and the comparator and its hold
-latch the low half.
+latch the low half. The correction is accumulated as the decisions come in: at the edges that
+end cycles 4 to 9 the controller adds E_i when b_i is 1 and subtracts it when b_i is 0, so
+no path from dec to a register passes more than one adder.
 
 After rst_n rises, the controller runs the error-code phase once and then converts without
 end.
 
-1. K offset conversions of 15 cycles each. The top plates are held at vcm with every bottom
-   plate at vcm, then released, and a whole conversion is made.
-2. For each MSB, i = 9 down to 4, K sub-measurements of the p array and then K of the n
+1. For each MSB, i = 9 down to 4, K sub-measurements of the p array and then K of the n
    array, 10 cycles each. For the p array the top plates are precharged to vcm with C_p,i
    at ground and C_p,i-1 to C_p,0 at vref, then released, and C_p,i goes to vref while the
    lower capacitors go to ground. The top-plate difference is then the residue
@@ -112,12 +112,16 @@ end.
    C1 of the side that lowers its magnitude to vref and last C0 of that side to vcm, which
    gives m_p,i over +-7.75 LSB in 0.5 LSB steps. Every repeat starts from a fresh
    precharge, so the leakage of the off switches acts over one sub-measurement only.
-3. 16 cycles in which the offset conversions' mean corrected value becomes OS and cal_done
-   rises.
+2. 16 cycles with both top plates at vcm and every bottom plate at vcm.
+3. K offset conversions of 16 cycles each. The top plates are held at vcm with every bottom
+   plate at vcm, then released, and a whole conversion is made and corrected with the
+   stored error codes as a normal conversion is. The mean of the K corrected values is OS,
+   and cal_done rises at the edge that writes it.
 
 The codes come out from the top bit down as E_i = (m_p,i - m_n,i)/4 - (E_9 + ... + E_i+1)/2,
-where m is the mean over the K repeats. The phase takes 151 cycles (9.4 us) at K = 1 and
-2176 cycles (136 us) at K = 16.
+where m is the mean over the K repeats. cal_done rises 151 clock cycles (9.4 us) after the
+first clock edge with rst_n high at K = 1, and 2,191 cycles (137 us) at K = 16. The first
+conversion starts tracking at that edge.
 
 **Worked example.** Take an array with one extra unit on C_p,9 and every other capacitor
 nominal. The p side then holds 513 units, so W_p,9 = 512 x 257/513 = 256.50 LSB and the lower
