@@ -233,7 +233,8 @@ The controller took 773 uW, 37 times the analog part.
    calibration group is gated off after cal_done. With those two gates only the routed
    netlist read 204.8 uW, over the 200 uW budget, so the accumulator and the result
    registers got gates of their own inside the conversion group. The flow's routed netlist
-   now reads 198.1 uW at 1 MS/s in 2,942 cells (20,453 um2), against 773 uW in 5,185 cells.
+   read 198.1 uW at 1 MS/s in 2,942 cells, and 199.2 uW in 2,925 cells (20,516 um2) in the
+   clean-clone CI run at a99b8e6, against 773 uW in 5,185 cells.
 
 A change of cal_avg during the error-code phase mixed two values of K.
    The first controller read cal_avg in every cycle. Changed from 1 to 0 at 20 us, it gave
@@ -430,13 +431,17 @@ Faster settings that moved the figures were not taken.
    from 0.0018 to 0.0055 and 0.0236 mV.
 
 The CPU budget is not met.
-   The whole-ADC runs now take about 10 minutes of CPU at ss_cold against 6, the skewed
-   run about 11 against 6, the sampler runs about 37 against 8, a model bench about 10
-   to 12 against 5 and a comparator_history run about 1.4 against 0.5. The cause is the
-   same in each: every time point evaluates the drivers' 880 transistors. A driver slice
-   with far fewer devices is the lead, and it is a change of the product, which will be
-   made and reviewed as a design change of its own with the adc, dac_settling and supply
-   rows rerun.
+   The clean-clone CI run at commit a99b8e6 took 1 hour 6 minutes on 8 cores and 405
+   CPU-minutes, and the one before it at c8de3ab 51 minutes and 329 CPU-minutes, against
+   1 hour 49 minutes and about 610 CPU-minutes before this work. In the later run a
+   whole-ADC run took 9 to 14 minutes, the skewed run 17, the residue run 18, a sampler run
+   41 to 46, a model bench 8 to 10 and a comparator_history run 1.3 to 2.6, against budgets
+   of 6, 6, 10, 8, 5 and 0.5, and its flow needed seven passes over stubborn tiles (25
+   minutes). The two-core run was not made, since at 330 to 400 CPU-minutes it can't finish
+   in 100 minutes. The cause is the same in every transistor run: every time point
+   evaluates the drivers' 880 transistors. A driver slice with far fewer devices is the
+   lead. It is a change of the product, to be made and reviewed as a design change of its
+   own, with the adc, dac_settling and supply rows rerun.
 
 Controller in the OpenROAD flow
 -------------------------------

@@ -30,27 +30,24 @@ once the error codes and the offset are stored. `doc/datasheet.md` is the datash
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` in a clean clone with an empty
-HOME, started on 2026-12-20 at commit 0db98d3. Its circuits, controller and limits are
-those of this commit. Two later changes, the model testbench taking its clock and reset
-times from the shared schedule and the adc bench and the plots sharing one linearity
-reading, were followed by `signoff sim` runs of the model and adc benches at tt, which
-printed the same figures as the CI run (every seed's SNDR, linearity, current and
-agreement). Its verdicts were SIGNOFF PASS for
-`signoff/rufsar.toml` and SIGNOFF PASS for `signoff/rufsar_cdac.toml`, and the whole of
-`.ci/run` took 1 hour 46 minutes on 8 cores, over the 45 minutes that CI aims at (run times
-below). The sampler, drivers and comparator are simulated from their SPICE netlists with
-the top level's estimated wire loads, and every bench that instantiates the array
-simulates Magic's extraction of it. signoff calls such a run schematic, since not every
-block in it is drawn. Mismatch rows use the kit's fixed-seed samples. The model's rows
-come from the real-number model, fed by block runs of that netlist at each corner, and the
-logic rows from the flow's routed netlist.
+HOME, started on 2026-12-21 at commit a99b8e6, whose circuits, controller and limits are
+those of this commit. Its verdicts were SIGNOFF OPEN for `signoff/rufsar.toml`, where the
+only open item is sampler_startup (its bench is not built yet, and the row stands in
+`signoff/pending`), and SIGNOFF PASS for `signoff/rufsar_cdac.toml`. Only SIGNOFF PASS is
+signed off. The whole of `.ci/run` took 1 hour 6 minutes on 8 cores and 405 CPU-minutes
+(run times below). The sampler, drivers and comparator are simulated from their SPICE
+netlists with the top level's estimated wire loads, and every bench that instantiates the
+array simulates Magic's extraction of it. signoff calls such a run schematic, since not
+every block in it is drawn. Mismatch rows use the kit's fixed-seed samples. The model's
+rows come from the real-number model, fed by block runs of that netlist at each corner, and
+the logic rows from the flow's routed netlist.
 
 | Row | Limit | Result | Where (worst) | From | Status |
 |---|---|---|---|---|---|
 | whole ADC on transistors at typical: corrected codes of six DC inputs from the best-fit line | max 1.5 LSB | 0.476 LSB | tt | extracted array | met |
 | whole ADC on transistors at every corner: corrected codes of six DC inputs from the best-fit line | max 1.5 LSB | 0.705 LSB (0.371 to 0.705) | ff_hot | extracted array | met |
 | error codes against the errors computed from the simulated netlist's capacitances | max 0.5 LSB | 0.323 LSB (0.035 to 0.323) | ss_cold sample 3 | extracted array | met |
-| corrected codes of six DC inputs from the best-fit line, after the same run's calibration | max 1.5 LSB | 0.59 LSB (0 to 0.59, where six codes lie on an exact line) | tt sample 2 | extracted array | met |
+| corrected codes of six DC inputs from the best-fit line, after the same run's calibration | max 1.5 LSB | 0.829 LSB (0 to 0.829, where six codes lie on an exact line) | ss_cold sample 1 | extracted array | met |
 | ADC offset before calibration (reported) | reported | -0.75 LSB (-2.25 to 0.75) | tt sample 1 | extracted array | reported (stretch) |
 | ADC offset after calibration (reported) | reported | 0 LSB | tt sample 1 | extracted array | reported (stretch) |
 | analog supply plus reference current, converting at 1 MS/s | max 80 uA | 12.1 uA | tt | extracted array | met |
@@ -58,17 +55,17 @@ logic rows from the flow's routed netlist.
 | input-referred noise at 85 C, estimated from .noise at mid-integration | max 0.6 mV rms | 0.133 mV rms (0.13 to 0.133) | tt temp=85 | schematic | met |
 | input-referred noise at 85 C, stretch | max 0.4 mV rms | 0.133 mV rms (0.13 to 0.133) | tt temp=85 | schematic | met (stretch) |
 | full-scale tone near Nyquist, 128 coherent samples | min 66 dB | 83 dB (83 to 83.3) | tt | extracted array | met |
-| calibrated SNDR, -1 dBFS near Nyquist, worst of 20 mismatch seeds at the kit's MIM matching (model) | min 56 dB | 58.8 dB (58.8 to 59.3) | ff_hot, seed 17 | model | met |
-| calibrated SNDR with a 3% unit-capacitor sigma, worst of 20 seeds (model) | min 56 dB | 58.6 dB (58.6 to 59.1) | tt | model | met (stretch) |
+| calibrated SNDR, -1 dBFS near Nyquist, worst of 20 mismatch seeds at the kit's MIM matching (model) | min 56 dB | 58.8 dB (58.8 to 59.2) | tt, seed 8 | model | met |
+| calibrated SNDR with a 3% unit-capacitor sigma, worst of 20 seeds (model) | min 56 dB | 58.4 dB (58.4 to 58.9) | tt | model | met (stretch) |
 | model against transistors on the corrected codes of the same inputs | max 1 LSB | 1 LSB (0.5 to 1) | ff_hot | model and extracted array | met, at its limit |
-| self-checking controller bench around the model | max 0 | 0 failures of 57,343 checks | | RTL and model | met |
+| self-checking controller bench around the model | max 0 | 0 failures of 103,936 checks | | RTL and model | met |
 | outputs that are unknown after reset in Icarus | max 0 | 0 | | RTL | met |
-| routing violations after the stock sky130hd flow | max 0 | 0 (check_drc on the final database: 1) | | routed netlist | met |
-| worst setup slack at the slow and fast corners with a 5% derate | min 0 ns | 1.376 ns | slow | routed netlist | met |
-| worst hold slack at the slow and fast corners with a 5% derate | min 0 ns | 0.123 ns | fast | routed netlist | met |
-| logic power at 1 MS/s from the flow (reported) | reported | 773 uW | typical | routed netlist | reported (stretch) |
-| error codes of the skewed test array against its capacitances | max 0.5 LSB | 0.238 LSB | tt | skewed test array (schematic) | met |
-| corrected codes of six DC inputs on the skewed test array | max 1.5 LSB | 0.448 LSB | tt | skewed test array (schematic) | met |
+| routing violations after the stock sky130hd flow | max 0 | 0 (check_drc on the final database: 0) | | routed netlist | met |
+| worst setup slack at the slow and fast corners with a 5% derate | min 0 ns | 1.605 ns | slow | routed netlist | met |
+| worst hold slack at the slow and fast corners with a 5% derate | min 0 ns | 0.135 ns | fast | routed netlist | met |
+| logic power at 1 MS/s from the flow (reported) | reported | 199 uW | typical | routed netlist | reported (stretch) |
+| error codes of the skewed test array against its capacitances | max 0.5 LSB | 0.226 LSB | tt | skewed test array (schematic) | met |
+| corrected codes of six DC inputs on the skewed test array | max 1.5 LSB | 0.371 LSB | tt | skewed test array (schematic) | met |
 | uncorrected codes of six DC inputs on the skewed test array (reported) | reported | 2.97 LSB | tt | skewed test array (schematic) | reported (stretch) |
 | bit 9's error code at K = 16 against the netlist's capacitances, inputs at the rails and reversed between p and n | max 0.5 LSB | 0.0317 LSB | ff_hot | extracted array | met |
 | bit 9's 256-LSB step settled to 0.1 LSB at the comparator inputs | max 25 ns | 18.1 ns (5.35 to 18.1) | ss_cold | extracted array | met |
@@ -76,15 +73,27 @@ logic rows from the flow's routed netlist.
 | largest shift of the trip point on floating top plates between the first decision after 344 ns of reset, a decision after a high one and a decision after a low one | max 0.2 mV | 0.0374 mV (0 to 0.0374) | ff_hot sample 1 | extracted array | met |
 | largest excursion of any comparator node below vss or above vdd | max 0.3 V | 0.165 V (0.146 to 0.165) | ff_hot | extracted array | met |
 | largest Vgs, Vgd or Vds of any sampler device over the run, as a share of vdd | max 1 | 0.987 (0.969 to 0.987) | ss_cold | extracted array | met |
+| calibrated SNDR at the typical corner, worst of 20 seeds (model, own row) | min 56 dB | 58.8 dB | tt, seed 8 | model | met |
+| start-up of the sampler's inner rails | max 5 us | not built | | | pending |
 
-The model bench also prints, beside the sndr row, the worst seed's SNDR at K = 1 (57.1 dB
-at ff_hot, 57.3 at tt, 58.1 at ss_cold) and with corr_en low (59.4, 59.7 and 60.1 dB),
-and the gain g = C_T/(C_T + C_top) from the capacitances (0.908, 0.928 and 0.942). At the
-kit's matching the MSB errors are so small that the calibrated SNDR sits about 0.6 dB
-below the uncorrected one, the cost of the fractional corrections' quantization, while
-K = 16 against K = 1 gains 1.1 to 1.7 dB. The flow's controller is 5,185 cells on
-39,248 um2. The model and the transistors differ by a small gain, which reaches 1 LSB at the
-ends of the range at ff_hot and in two ss_cold samples (design notes).
+The model bench also prints, beside the sndr row, the worst seed's SNDR at K = 1 (56.7 dB
+at ff_hot, 58.1 at tt, 57.7 at ss_cold) and of the uncorrected codes taken from the same
+runs' code_raw (59.4, 59.7 and 60.1 dB), and the gain g = C_T/(C_T + C_top) from the
+capacitances (0.908, 0.928 and 0.942). At the kit's matching the MSB errors are so small
+that the calibrated SNDR sits 0.2 to 1 dB below the uncorrected one, the cost of the
+fractional corrections' quantization. The flow's controller is 2,925 cells on 20,516 um2.
+The model and the transistors differ by a small gain, which reaches 1 LSB at the ends of
+the range at ff_hot and in three ss_cold samples (design notes).
+
+Against the run before this controller (commit 0db98d3), the worst figure and the range of
+every adc row are unchanged except dc_linearity's, and the nominal runs at ss_cold and
+ff_hot gave the same codes and error codes, compared line by line. At ss_cold sample 1 a decision of bit 7's
+sub-measurements and the last decision of two DC conversions came out the other way (E_7
+-5/32 against -1/32 LSB, raw codes 482 and 1203 against 481 and 1202), which moved that
+sample's linearity from 0.39 to 0.83 LSB, and in sample 2 the shorted and the offset
+conversion both read 0.5 LSB lower. The model's seeds draw their noise on other decisions
+now that the offset conversions come last, so each seed's SNDR moved by a few tenths of a
+dB. The design notes hold both.
 
 The array's own configuration (`signoff/rufsar_cdac.toml`) passed Magic's and KLayout's DRC
 with no error, LVS, and the extraction, and its rows on the extracted array, nominal at
@@ -100,10 +109,10 @@ the three corners:
 | MIM devices in the extraction, one a unit | exactly 1024 | 1024 | tt | met |
 
 The array is 9,826 um2. All four planted faults were caught: the calibration's recursion
-sign (logic_bench), a reset nfet left out of the comparator (comparator_history), boost
-capacitors drawn too small in the sampler (sndr, 37.8 dB at tt in a `signoff sim` of the
-patched copy), and a shield opening that runs down its column in the layout script
-(msb_redundancy).
+sign (logic_bench, 730 failures), a reset nfet left out of the comparator
+(comparator_decision, no decision at any corner), boost capacitors drawn too small in the
+sampler (sndr_tt, 37.8 dB), and a shield opening that runs down its column in the layout
+script (msb_redundancy).
 
 The whole converter was also run nominal at each corner with the largest time step halved
 (`-D max_step=2.5n`), and gave the same codes as at 5 ns (design notes). At the crossed
@@ -113,27 +122,35 @@ corner ss_hot it read 0.971 LSB of linearity and error codes within 0.222 LSB
 ### Run times
 
 Wall time of each run in that CI run, from its deck to its last file, with up to eight
-runs sharing the eight cores and the array's configuration running beside them:
+runs sharing the eight cores and the array's configuration beside them. Each ngspice run
+has one thread, so its CPU time is about its wall time. The model bench runs two model
+processes at once and the flow two cores. The per-run CPU time was not recorded on its
+own. The whole of `.ci/run` used 405 CPU-minutes (user plus system, from `/usr/bin/time`).
 
-| Bench | Runs | Shortest | Longest |
-|---|---|---|---|
-| `adc` | 12 | 17 min 17 s (ff_hot sample 1) | 19 min 38 s (ss_cold sample 1) |
-| `adc_skew` | 1 | 26 min 28 s (tt) | 26 min 28 s (tt) |
-| `adc_residue` | 1 | 52 min 7 s (ff_hot) | 52 min 7 s (ff_hot) |
-| `sampler` | 3 | 37 min 6 s (ss_cold) | 40 min 30 s (ff_hot) |
-| `model` | 3 | 7 min 53 s (ss_cold) | 9 min 49 s (ff_hot) |
-| `flow` | 1 | 26 min 38 s | 26 min 38 s |
-| `controller` | 1 | 8 s | 8 s |
-| `dac_settling` | 3 | 1 min 20 s (ff_hot) | 1 min 47 s (tt) |
-| `comparator_history` | 18 | 1 min 24 s (ss_cold sample 1) | 1 min 46 s (ff_hot sample 4) |
-| `comparator_offset` | 30 | 7 s | 12 s |
-| `comparator_speed` | 3 | 8 s | 9 s |
-| `comparator_noise` | 3 | 1 s | 2 s |
+| Bench | Runs | Shortest | Longest | All runs |
+|---|---|---|---|---|
+| `adc` | 12 | 9 min 13 s (ff_hot) | 14 min 10 s (ss_cold sample 3) | 134 min 32 s |
+| `adc_skew` | 1 | 16 min 41 s (tt) | | 16 min 41 s |
+| `adc_residue` | 1 | 17 min 49 s (ff_hot) | | 17 min 49 s |
+| `sampler` | 3 | 41 min 8 s (ss_cold) | 46 min 6 s (tt) | 133 min 0 s |
+| `model` | 3 | 7 min 33 s (tt) | 9 min 57 s (ss_cold) | 27 min 12 s |
+| `flow` | 1 | 25 min 13 s | | 25 min 13 s |
+| `controller` | 1 | 19 s | | 19 s |
+| `dac_settling` | 3 | 1 min 39 s (ss_cold) | 2 min 16 s (tt) | 5 min 49 s |
+| `comparator_history` | 18 | 1 min 19 s (tt sample 2) | 2 min 35 s (ff_hot sample 4) | 35 min 55 s |
+| `comparator_offset` | 30 | 9 s | 14 s | 5 min 55 s |
+| `comparator_speed` | 3 | 6 s | 10 s | 24 s |
+| `comparator_noise` | 3 | 2 s | 3 s | 7 s |
+| faults (recursion, comparator, boost capacitors) | 5 | 8 s | 7 min 42 s (model at tt) | 8 min 24 s |
 
-signoff starts runs in the order of the rows, so `adc_residue`, whose row is the
-project's own, started 37 minutes in and ran alone for its last 25 minutes. The three
-faults then took 17 minutes. The budgets of 6 minutes for a whole-ADC run at ss_cold and
-10 minutes for the residue run, and CI's aim of 45 minutes, are not met (design notes).
+The runs add up to 411 minutes. The flow's detailed router needed seven passes over
+stubborn tiles to clear nine met1 shorts and spacing faults (25 minutes, against 12 in the
+run before at commit c8de3ab, whose whole `.ci/run` took 51 minutes and 329 CPU-minutes),
+and part of this run shared the machine with two flow runs of other settings. The CPU
+budget of about 170 CPU-minutes, CI's aim of 45 minutes on 8 cores and the two-core run
+under 100 minutes are not met, and the two-core run was not made: at about 330 to 400
+CPU-minutes it can't finish in 100 minutes on two cores. Every time point of a transistor
+run evaluates the drivers' 880 transistors, which set about 90 % of its cost (design notes).
 
 ## Benches
 

@@ -76,7 +76,7 @@ capacitor must never be high together.
 | Setting or state | Values | Notes |
 |---|---|---|
 | cal_avg | 0 to 3 (K = 1, 4, 16, 64) | 2 in normal use. It is taken at the last clock edge with rst_n low and held until the next reset, so a change during the error-code phase has no effect. |
-| corr_en | 0 or 1 | May change at any time. With corr_en low, code is code_raw[10:1], which is how the uncorrected curves below were made. |
+| corr_en | 0 or 1 | May change at any time. With corr_en low, code is code_raw[10:1], which gives the uncorrected curves below. |
 | Error codes E_9 to E_4 | signed, 1/32 LSB | Error of each MSB's differential step, measured after reset. |
 | Offset OS | signed, 1/32 LSB | Corrected value of the offset conversions, subtracted from every result. |
 
@@ -134,20 +134,21 @@ differential steps, since W_p,8 = 127.75 LSB against W_n,8 = 128 LSB makes bit 8
 
 ## Results
 
-The figures below are from the clean-clone CI run of 2026-12-20 at commit 0db98d3, whose
-`signoff run` ended SIGNOFF PASS. "Transistors" means every analog block on transistors
+The figures below are from the clean-clone CI run of 2026-12-21 at commit a99b8e6, whose
+`signoff run` ended SIGNOFF OPEN with only the sampler's start-up row open (its bench is
+not built yet). "Transistors" means every analog block on transistors
 with the array's Magic extraction, "model" the real-number model fed by block runs of the
 same netlist at each corner, and "flow" the routed controller. The corners are tt
 (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C).
 
 | Parameter | Limit | Result | Worst at | From |
 |---|---|---|---|---|
-| Calibrated SNDR, -1 dBFS near Nyquist, worst of 20 seeds at the kit's matching | min 56 dB | 58.8 dB | ff_hot | model |
-| Calibrated SNDR at 3 % unit sigma, worst of 20 seeds | min 56 dB (stretch) | 58.6 dB | tt | model |
-| SNDR at K = 1, worst of 20 seeds | | 57.1 dB | ff_hot | model |
-| SNDR with corr_en low, worst of 20 seeds | | 59.4 dB | ff_hot | model |
+| Calibrated SNDR, -1 dBFS near Nyquist, worst of 20 seeds at the kit's matching | min 56 dB | 58.8 dB | tt | model |
+| Calibrated SNDR at 3 % unit sigma, worst of 20 seeds | min 56 dB (stretch) | 58.4 dB | tt | model |
+| SNDR at K = 1, worst of 20 seeds | | 56.7 dB | ff_hot | model |
+| SNDR of the uncorrected codes (code_raw), worst of 20 seeds | | 59.4 dB | ff_hot | model |
 | Six DC inputs from the best-fit line, corrected, every corner | max 1.5 LSB | 0.70 LSB | ff_hot | transistors |
-| Same with the kit's mismatch, three samples a corner | max 1.5 LSB | 0.59 LSB | tt sample 2 | transistors |
+| Same with the kit's mismatch, three samples a corner | max 1.5 LSB | 0.83 LSB | ss_cold sample 1 | transistors |
 | Error codes against the netlist's capacitances | max 0.5 LSB | 0.32 LSB | ss_cold sample 3 | transistors |
 | Bit 9's error code at K = 16, inputs at the rails | max 0.5 LSB | 0.03 LSB | ff_hot | transistors |
 | Offset before calibration | | -2.25 to 0.75 LSB | | transistors |
@@ -158,11 +159,11 @@ same netlist at each corner, and "flow" the routed controller. The corners are t
 | Sampler SFDR, full-scale tone near Nyquist | min 66 dB | 83.0 dB | tt | transistors |
 | Bit 9's DAC step settled to 0.1 LSB | max 25 ns | 18.1 ns | ss_cold | transistors |
 | Comparator decision at 0.6 mV | max 10 ns | 7.0 ns | ss_cold | transistors |
-| Analog supply plus reference current at 1 MS/s | max 80 uA | 12.1 uA (vdd 10.56, vref 1.49, vcm 0.02) | tt | transistors |
-| Controller power at 1 MS/s | | 773 uW | typical | flow |
-| Controller setup and hold slack, 5 % derate | min 0 ns | 1.376 ns (slow), 0.123 ns (fast) | | flow |
+| Analog supply plus reference current at 1 MS/s | max 80 uA | 12.1 uA (vdd 10.57, vref 1.49, vcm 0.02) | tt | transistors |
+| Controller power at 1 MS/s | max 200 uW (budget) | 199 uW | typical | flow |
+| Controller setup and hold slack, 5 % derate | min 0 ns | 1.605 ns (slow), 0.135 ns (fast) | | flow |
 | Controller routing violations | max 0 | 0 | | flow |
-| Controller size | | 5,185 cells, 39,248 um2 | | flow |
+| Controller size | | 2,925 cells, 20,516 um2 | | flow |
 | Unit array size | | 9,826 um2 | | layout |
 
 The gain g = C_T/(C_T + C_top) from the netlist's capacitances is 0.928 at tt, 0.942 at
@@ -176,9 +177,10 @@ Each plot names the run whose folders it was drawn from, and is drawn by `make p
 ![Spectrum of the -1 dBFS tone before and after calibration](model_spectrum.png)
 
 The model's output spectrum for the worst seed at the worst corner, with the correction
-applied (K = 16) and with corr_en low. At the kit's matching the MSB errors are a small
-fraction of an LSB, so both spectra are set by quantization, and the corrected one carries
-the extra quantization of the fractional corrections.
+applied (K = 16) and uncorrected (code_raw[10:1], as corr_en low gives). At the kit's
+matching the MSB errors are a small fraction of an LSB, so both spectra are set by
+quantization, and the corrected one carries the extra quantization of the fractional
+corrections.
 
 ![SNDR over the 20 mismatch seeds](model_sndr_seeds.png)
 
@@ -201,9 +203,9 @@ The unit array as the layout script draws it, 2 x 512 units in a dummy ring.
 
 The Walden figure of merit is P/(2^ENOB f_s), with ENOB = (SNDR - 1.76 dB)/6.02 dB. We
 take the worst-corner, worst-seed SNDR of 58.8 dB (ENOB 9.48) and the power at tt: 20.8 uW
-for the analog part (10.56 uA from vdd at 1.8 V, 1.49 uA from vref at 1.2 V and 0.02 uA
-from vcm at 0.6 V) and 773 uW for the controller. At 1 MS/s this gives 1.11 pJ a
+for the analog part (10.57 uA from vdd at 1.8 V, 1.49 uA from vref at 1.2 V and 0.02 uA
+from vcm at 0.6 V) and 199 uW for the controller. At 1 MS/s this gives 308 fJ a
 conversion step with the controller, and 29 fJ a step for the analog part alone. The
-controller's clock tree and its 370 flip-flops, clocked in every cycle, take most of the
-power, so gating the clock of the calibration registers after cal_done is where the figure
-can improve.
+controller's calibration registers, its correction accumulator and its result registers
+are clock gated, so its power is now mostly the conversion group's flip-flops and the
+clock tree that feeds them.
