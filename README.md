@@ -86,8 +86,10 @@ The model and the transistors differ by a small gain, which reaches 1 LSB at the
 the range at ff_hot and in three ss_cold samples (design notes).
 
 Against the run before this controller (commit 0db98d3), the worst figure and the range of
-every adc row are unchanged except dc_linearity's, and the nominal runs at ss_cold and
-ff_hot gave the same codes and error codes, compared line by line. At ss_cold sample 1 a decision of bit 7's
+every adc row are unchanged except dc_linearity's. Compared line by line, the nominal ff_hot
+run gave the same codes, error codes and offset, and the nominal ss_cold run the same error
+codes, offset and DC codes, while its shorted conversion, whose first decision sees exactly
+0 V on a symmetric circuit, read one half-LSB step higher. At ss_cold sample 1 a decision of bit 7's
 sub-measurements and the last decision of two DC conversions came out the other way (E_7
 -5/32 against -1/32 LSB, raw codes 482 and 1203 against 481 and 1202), which moved that
 sample's linearity from 0.39 to 0.83 LSB, and in sample 2 the shorted and the offset
