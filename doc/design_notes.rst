@@ -259,6 +259,18 @@ The offset conversion read up to 1.5 LSB below the shorted input at ss_cold.
    far smaller. The controller now holds the top plates at vcm for one more conversion time (16 cycles)
    before the first offset conversion.
 
+The new order moved a few decisions that sit at their trip points.
+   Against the first controller, ss_cold sample 1 read E_7 of -5/32 against -1/32 LSB
+   (one 0.5 LSB estimation step of one sub-measurement), and two of its DC conversions
+   read one half-LSB step higher in their last decision, so its six points sat 0.83 LSB
+   off the line against 0.39 to 0.47 LSB over the ss_cold samples before. In sample 2 the
+   shorted and the offset conversion both read 0.5 LSB lower, and in the nominal ss_cold
+   run the shorted conversion, whose first decision sees exactly 0 V, read one half-LSB
+   step higher. Every error code stayed within 0.33 LSB of its reference. The model draws
+   its seeded noise on other decisions now that the offset conversions come last, so each
+   seed's SNDR moved by a few tenths of a dB (worst 58.83 dB at tt, against 58.84 at
+   ff_hot before).
+
 Two checks of the controller bench failed while printing equal values.
    Twice a comparison of a stored error code with its expected value reported a mismatch
    whose message printed the same value on both sides ("E_6 stored as -11/32, want

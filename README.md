@@ -92,7 +92,7 @@ codes, offset and DC codes, while its shorted conversion, whose first decision s
 0 V on a symmetric circuit, read one half-LSB step higher. At ss_cold sample 1 a decision of bit 7's
 sub-measurements and the last decision of two DC conversions came out the other way (E_7
 -5/32 against -1/32 LSB, raw codes 482 and 1203 against 481 and 1202), which moved that
-sample's linearity from 0.39 to 0.83 LSB, and in sample 2 the shorted and the offset
+sample's linearity to 0.83 LSB (0.39 to 0.47 LSB over the three ss_cold samples before), and in sample 2 the shorted and the offset
 conversion both read 0.5 LSB lower. The model's seeds draw their noise on other decisions
 now that the offset conversions come last, so each seed's SNDR moved by a few tenths of a
 dB. The design notes hold both.
