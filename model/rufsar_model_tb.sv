@@ -182,7 +182,8 @@ module rufsar_model_tb;
 
   initial begin
     #1;
-    #(reset_ns + clock_ns * (136 * 64 + 16 * (conversions + 4)));
+    // Error-code phase at K = 64 (136 edges a repeat and 16 at vcm), then the conversions and four spare
+    #(reset_ns + clock_ns * (136 * 64 + 16 + 16 * (conversions + 4)));
     $fatal(1, "rufsar_model_tb: %0d of %0d conversions after the time allowed", converted, conversions);
   end
 
