@@ -11,10 +11,11 @@ of the signed-off converter: its netlists, RTL, benches, model and notes were re
 whole of CI was run in a clean clone, and small decks of the sampler, comparator and
 drivers, start-up decks of the sampler, a synthesis of the controller with a gate-level
 power run and a controller testbench with forbidden inputs were run. Cases 36 to 40 come
-from a reading of the changed plan, and case 41 from a run of the skewed-array bench on an
-array with unit faults that the project's benches never used. For each case the table
-names the run or test that now covers it, or the later work that will. No limit of the
-specification was eased for any of them.
+from a reading of the changed plan, case 41 from a run of the skewed-array bench on an
+array with unit faults that the project's benches never used, and case 42 from a reading
+of the documents against case 25. For each case the table names the run or test that now
+covers it, or the later work that will. No limit of the specification was eased for any
+of them.
 
 .. list-table::
    :header-rows: 1
@@ -369,3 +370,9 @@ specification was eased for any of them.
      - Derive the model's comparator offset from the comparator at the same corner and
        sample.
      - Later work: the skewed-array bench's model_error_lsb.
+   * - 42
+     - The README said that no block is self-biased and no start-up row applies, and the
+       pending list called sampler_startup unbuilt, though case 25 shows it unmet.
+     - medium
+     - README, datasheet and pending list say that the row applies and is not met.
+     - signoff/pending, printed by CI.

@@ -31,10 +31,11 @@ once the error codes and the offset are stored. `doc/datasheet.md` is the datash
 
 Every figure below comes from one whole run of `.ci/run` in a clean clone with an empty
 HOME, started on 2026-12-21 at commit a99b8e6, whose circuits, controller and limits are
-those of this commit. Its verdicts were SIGNOFF OPEN for `signoff/rufsar.toml`, where the
-only open item is sampler_startup (its bench is not built yet, and the row stands in
-`signoff/pending`), and SIGNOFF PASS for `signoff/rufsar_cdac.toml`. Only SIGNOFF PASS is
-signed off. The whole of `.ci/run` took 1 hour 6 minutes on 8 cores and 405 CPU-minutes
+those of this commit. Its verdicts were SIGNOFF PASS for `signoff/rufsar_cdac.toml` and
+SIGNOFF OPEN for `signoff/rufsar.toml`, whose only open item is sampler_startup. That row
+is not met, because the inner rails, started in the swapped state, stayed there for 6 us
+at ss_cold and ff_hot (design review, case 25), and its bench is not built yet, so the row
+stands in `signoff/pending`. Only SIGNOFF PASS is signed off. The whole of `.ci/run` took 1 hour 6 minutes on 8 cores and 405 CPU-minutes
 (run times below). The sampler, drivers and comparator are simulated from their SPICE
 netlists with the top level's estimated wire loads, and every bench that instantiates the
 array simulates Magic's extraction of it. signoff calls such a run schematic, since not
@@ -74,7 +75,7 @@ the logic rows from the flow's routed netlist.
 | largest excursion of any comparator node below vss or above vdd | max 0.3 V | 0.165 V (0.146 to 0.165) | ff_hot | extracted array | met |
 | largest Vgs, Vgd or Vds of any sampler device over the run, as a share of vdd | max 1 | 0.987 (0.969 to 0.987) | ss_cold | extracted array | met |
 | calibrated SNDR at the typical corner, worst of 20 seeds (model, own row) | min 56 dB | 58.8 dB | tt, seed 8 | model | met |
-| start-up of the sampler's inner rails | max 5 us | not built | | | pending |
+| start-up of the sampler's inner rails | max 5 us | not met: started with vdd_low at 0 V and vss_high at vdd, the rails stayed there for 6 us; its bench is not built yet | ss_cold and ff_hot | schematic | pending |
 
 The model bench also prints, beside the sndr row, the worst seed's SNDR at K = 1 (56.7 dB
 at ff_hot, 58.1 at tt, 57.7 at ss_cold) and of the uncorrected codes taken from the same
@@ -239,5 +240,6 @@ in reset. model_agreement runs the model on each adc run's own capacitances, err
 and offset (K = 1, no noise), since two calibrations of their own would differ by a
 flipped decision or two.
 
-No block has a feedback amplifier or a self-biased circuit. The comparator is dynamic, and
-Vref and Vcm come from outside, so no stability or start-up row applies.
+No block has a feedback amplifier, so no stability row applies. The sampler's inner rails
+(vdd_low, vss_high) are a self-biased cross-coupled pair with a second stable state, so the
+start-up row sampler_startup applies. It is not met.

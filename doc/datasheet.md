@@ -135,8 +135,9 @@ differential steps, since W_p,8 = 127.75 LSB against W_n,8 = 128 LSB makes bit 8
 ## Results
 
 The figures below are from the clean-clone CI run of 2026-12-21 at commit a99b8e6, whose
-`signoff run` ended SIGNOFF OPEN with only the sampler's start-up row open (its bench is
-not built yet). "Transistors" means every analog block on transistors
+`signoff run` ended SIGNOFF OPEN with only the sampler's start-up row open. That row is
+not met, because the inner rails, started in the swapped state, stayed there for 6 us at
+ss_cold and ff_hot, and its bench is not built yet. "Transistors" means every analog block on transistors
 with the array's Magic extraction, "model" the real-number model fed by block runs of the
 same netlist at each corner, and "flow" the routed controller. The corners are tt
 (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C).
