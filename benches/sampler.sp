@@ -115,10 +115,10 @@ alter rbias_p = 1e18
 alter rbias_n = 1e18
 
 * Device terminals: name, drain, gate and source at the same place in four lists
-set inputs  = ( sample xadc.xsampler.hold xadc.xsampler.hold xadc.xsampler.kick top_vcm xadc.xsampler.reset_b )
-set outputs = ( xadc.xsampler.hold xadc.xsampler.track xadc.xsampler.kick xadc.xsampler.hold_late xadc.xsampler.reset_b xadc.xsampler.reset )
-set stages  = ( xsi xst xsk xsl xri xrb )
-set grounds = ( xadc.xsampler.vss_high vss xadc.xsampler.vss_high vss xadc.xsampler.vss_high vss )
+set inputs  = ( sample xadc.xsampler.hold xadc.xsampler.hold xadc.xsampler.kick top_vcm )
+set outputs = ( xadc.xsampler.hold xadc.xsampler.track xadc.xsampler.kick xadc.xsampler.hold_late xadc.xsampler.reset_b )
+set stages  = ( xsi xst xsk xsl xri )
+set grounds = ( xadc.xsampler.vss_high vss xadc.xsampler.vss_high vss xadc.xsampler.vss_high )
 set devices = ( xrp xrn )
 set drains  = ( xadc.top_p xadc.top_n )
 set gates   = ( xadc.xsampler.reset xadc.xsampler.reset )
@@ -134,6 +134,10 @@ foreach output $outputs
   set ground = $grounds[$&count]
   set sources = ( $sources $ground xadc.xsampler.vdd_low )
 end
+set devices = ( $devices xrb_n xrc_n xrb_p xrc_p )
+set drains  = ( $drains xadc.xsampler.reset_lo xadc.xsampler.reset xadc.xsampler.reset_hi xadc.xsampler.reset )
+set gates   = ( $gates xadc.xsampler.reset_b xadc.xsampler.vdd_low xadc.xsampler.reset_b xadc.xsampler.vss_high )
+set sources = ( $sources vss xadc.xsampler.reset_lo vdd xadc.xsampler.reset_hi )
 set devices = ( $devices xrl xbl xbm xrh )
 set drains  = ( $drains xadc.xsampler.vdd_low xadc.xsampler.vdd_low xadc.xsampler.bleed xadc.xsampler.vss_high )
 set gates   = ( $gates xadc.xsampler.vss_high xadc.xsampler.vdd_low xadc.xsampler.vdd_low xadc.xsampler.vdd_low )
@@ -150,6 +154,7 @@ foreach side p n
 end
 
 save xadc.top_p xadc.top_n vdd vss vip vin vcm sample top_vcm strobe $outputs xadc.xsampler.vdd_low xadc.xsampler.vss_high xadc.xsampler.bleed
++ xadc.xsampler.reset xadc.xsampler.reset_lo xadc.xsampler.reset_hi
 + xadc.xsampler.cap_top_p xadc.xsampler.cap_bot_p xadc.xsampler.gate_p xadc.xsampler.pass_gate_p
 + xadc.xsampler.cap_top_n xadc.xsampler.cap_bot_n xadc.xsampler.gate_n xadc.xsampler.pass_gate_n
 

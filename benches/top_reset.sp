@@ -98,7 +98,7 @@ xlbp decb_b decb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * One thread a run: OpenMP's helper threads spin on a shared machine
 set num_threads=1
 save xadc.top_p xadc.top_n vcm vdd vss top_vcm xadc.xsampler.reset xadc.xsampler.reset_b
-+ xadc.xsampler.vdd_low xadc.xsampler.vss_high
++ xadc.xsampler.reset_lo xadc.xsampler.reset_hi xadc.xsampler.vdd_low xadc.xsampler.vss_high
 let stop = release_n_s + 20e-9
 tran 0.1n $&stop 0 5n
 
@@ -118,10 +118,13 @@ let top_n_kick_v = n_kick
 let top_p_kick_v = p_kick
 
 * Device voltages of the reset stage over the run
-set devices = ( xrp xrn xri_n xri_p xrb_n xrb_p )
-set drains  = ( xadc.top_p xadc.top_n xadc.xsampler.reset_b xadc.xsampler.reset_b xadc.xsampler.reset xadc.xsampler.reset )
-set gates   = ( xadc.xsampler.reset xadc.xsampler.reset top_vcm top_vcm xadc.xsampler.reset_b xadc.xsampler.reset_b )
-set sources = ( vcm vcm xadc.xsampler.vss_high xadc.xsampler.vdd_low vss xadc.xsampler.vdd_low )
+set devices = ( xrp xrn xri_n xri_p xrb_n xrc_n xrb_p xrc_p )
+set drains  = ( xadc.top_p xadc.top_n xadc.xsampler.reset_b xadc.xsampler.reset_b
++ xadc.xsampler.reset_lo xadc.xsampler.reset xadc.xsampler.reset_hi xadc.xsampler.reset )
+set gates   = ( xadc.xsampler.reset xadc.xsampler.reset top_vcm top_vcm
++ xadc.xsampler.reset_b xadc.xsampler.vdd_low xadc.xsampler.reset_b xadc.xsampler.vss_high )
+set sources = ( vcm vcm xadc.xsampler.vss_high xadc.xsampler.vdd_low
++ vss xadc.xsampler.reset_lo vdd xadc.xsampler.reset_hi )
 let worst = 0
 let transistors = 0
 set worst_device = none

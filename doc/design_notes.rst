@@ -85,6 +85,28 @@ A 20 um bleed nfet failed the model check at ss_cold.
    The kit's bin for a 0.42/20 um nfet gives a negative Pclm at ss, and ngspice stops.
    The bleed is two 0.42/8 um nfets in series.
 
+The top-plate reset left up to 12.7 mV after bit 9's swap at ss_cold.
+   The edge that ends bit 9's p sub-measurement raises top_vcm and, at once, moves C_p9
+   from vref to ground and C_n8 to C_n0 from ground to vref. That kicks top_n about 0.5 V
+   above vcm and top_p 0.3 V below. A plate below vcm is the reset switch's source and
+   comes back at once. A plate above vcm has vcm as the source, with 0.6 V of body bias,
+   and with the gate on ``vdd_low`` (1.58 V at ss_cold) the switch had about 40 mV of
+   overdrive, which the kit's mismatch took away in part of the samples. The
+   ``top_reset`` bench, run at ss_cold over 20 samples, left more than 0.5 mV at the
+   release in 6 of them (12.68 mV in sample 18, then 8.17, 5.10, 2.46, 1.70 and
+   0.60 mV). In sample 18 top_n rose to 0.51 V above vcm and slewed back at 2 to
+   3 mV/ns. Five estimation decisions read the rest as part of m_n,9, so E_9 moves by a
+   quarter of it in LSB, and 12.7 mV (about 6 LSB at the top plates) is about 1.4 LSB.
+   The last stage of the reset buffer now swings vss to vdd. Its two cascodes, gated by
+   ``vdd_low`` and ``vss_high``, keep every Vds and Vgd within vdd while ``reset``
+   overshoots to 1.74 V at its falling edge. The switches then have about 150 mV of
+   overdrive at ss_cold. Over the same 20 samples top_n peaks 0.27 to 0.39 V above vcm,
+   because the switch already conducts during the kick, and in the nominal run it is
+   within 1 mV of vcm 62 ns after the swap. The worst release reads 4.4 uV, and the reset
+   stage's largest device voltage is 0.985 vdd. An operating point of the switch at
+   ss_cold, with 20 mV across it, gives 0.944 V of threshold and 2.1 uA from vdd_low
+   against 6.1 uA from vdd.
+
 The strobes made the sampler bench ten times slower.
    Eleven strobes a conversion need about 80 time points each, a thousand a conversion
    against a hundred before, and each point costs 20 to 25 ms with the drivers' 900
@@ -254,9 +276,10 @@ The offset conversion read up to 1.5 LSB below the shorted input at ss_cold.
    at ss_cold, slew back for about 120 ns, and the two sides slew unequally, so the
    difference reaches -113 mV before it settles with about 25 ns. After the four precharge
    cycles of the offset conversion 2.7 mV was left, and the first decision saw -2.05 mV,
-   enough to flip b9 against the comparator's own offset. A sub-measurement's precharge
-   moves C_i and the lower capacitors of one side in opposite directions, so its kick is
-   far smaller. The controller now holds the top plates at vcm for one more conversion time (16 cycles)
+   enough to flip b9 against the comparator's own offset. Within one side a
+   sub-measurement's precharge moves C_i and the lower capacitors in opposite directions,
+   so its kick is far smaller, but the swap from one side to the other is not (Sampler,
+   the top-plate reset). The controller now holds the top plates at vcm for one more conversion time (16 cycles)
    before the first offset conversion.
 
 The new order moved a few decisions that sit at their trip points.

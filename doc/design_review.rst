@@ -12,8 +12,9 @@ whole of CI was run in a clean clone, and small decks of the sampler, comparator
 drivers, start-up decks of the sampler, a synthesis of the controller with a gate-level
 power run and a controller testbench with forbidden inputs were run. Cases 36 to 40 come
 from a reading of the changed plan, case 41 from a run of the skewed-array bench on an
-array with unit faults that the project's benches never used, and case 42 from a reading
-of the documents against case 25. For each case the table names the run or test that now
+array with unit faults that the project's benches never used, case 42 from a reading
+of the documents against case 25, and case 43 from whole-ADC runs at ss_cold over
+seventeen mismatch samples and the top_reset bench over twenty. For each case the table names the run or test that now
 covers it, or the later work that will. No limit of the specification was eased for any
 of them.
 
@@ -376,3 +377,11 @@ of them.
      - medium
      - README, datasheet and pending list say that the row applies and is not met.
      - signoff/pending, printed by CI.
+   * - 43
+     - At ss_cold the top-plate reset, gated from vdd_low, left up to 12.7 mV after bit
+       9's swap from the p to the n sub-measurement in 6 of 20 mismatch samples, about
+       1.4 LSB on E_9.
+     - high
+     - The reset buffer's last stage swings vss to vdd through cascodes gated by the
+       inner rails.
+     - top_reset_release over 20 samples at ss_cold, and top_reset_device_voltage.

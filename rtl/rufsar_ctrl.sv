@@ -230,9 +230,8 @@ module rufsar_ctrl (
           end
 
         // Every bottom plate returns to vcm at once here and kicks both top plates by about
-        // 0.5 V. At ss_cold the top-plate switches slew back for about 120 ns and then settle
-        // with 25 ns, which left 2.7 mV after an offset conversion's four precharge cycles, so
-        // the plates are held at vcm for one more conversion time first.
+        // 0.5 V, in the same direction, so the plates are held at vcm for one more conversion
+        // time before the offset conversions.
         SETTLE:
           if (step == 4'd15) phase <= OFFSET;
 

@@ -6,7 +6,7 @@
 * the rails. Every inverter overshoots its rail for a few hundred ps when its input edge
 * couples through Cgd (up to 90 mV at ss_cold with the controller's 200 ps edges), and the
 * first stages see the controller's full swing on their gates. Inside these rails no device
-* sees more than vdd.
+* sees more than vdd. Only the reset's last stage swings the full rails, through cascodes.
 xrl vdd_low vss_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 45 kohm, 0.11 V drop at every corner
 xbl vdd_low vdd_low bleed vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series bleed about 2.4 uA
 xbm bleed vdd_low vss_high vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l = 8 is the longest bin valid at every corner
@@ -28,13 +28,19 @@ xsl_p hold_late kick vdd_low vdd_low sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 xsl_c hold_late vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 55 fF, a few hundred ps of delay and little coupling from the track edge
 
 * Top-plate reset buffer
+* The last stage swings vss to vdd. A plate kicked above vcm has vcm as the reset switch's
+* source, with 0.6 V of body bias, and from vdd_low the switch kept only about 40 mV of
+* overdrive at ss_cold, which the kit's mismatch can take away. The cascodes, gated by the
+* inner rails, keep every Vds and Vgd within vdd while reset overshoots a rail.
 xri_n reset_b top_vcm vss_high vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 xri_p reset_b top_vcm vdd_low vdd_low sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
-xrb_n reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, two small gates
-xrb_p reset reset_b vdd_low vdd_low sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, two small gates
+xrb_n reset_lo reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the stack of two
+xrc_n reset vdd_low reset_lo vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds reset_lo below vdd_low - Vt while reset is high
+xrb_p reset_hi reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ off at reset_b = vdd_low, 0.1 V below its source
+xrc_p reset vss_high reset_hi vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds reset_hi above vss_high + Vt while reset is low
 
 * Top-plate reset switches
-xrp top_p reset vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm, settles in tens of ns, small junction on the top plate
+xrp top_p reset vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate at vdd, about 150 mV of overdrive above vcm at ss_cold, small junction on the top plate
 xrn top_n reset vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Boost switches

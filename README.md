@@ -163,6 +163,7 @@ run evaluates the drivers' 880 transistors, which set about 90 % of its cost (de
 | `adc_skew` | the same at tt on a test copy of the array with 7, 2, 1 and 1 units of C9, C8, C7 and C6 a side on Vcm |
 | `adc_residue` | bit 9's sub-measurements at K = 16 at ff_hot, with the inputs at the rails and reversed between p and n; the run stops two edges after bit 9's code is stored |
 | `sampler` | the top level with the drivers at Vcm, sample and the strobe driven as the controller does, a full-scale tone near Nyquist, 128 coherent samples |
+| `top_reset` | the top level with the controller's edges through bit 9's p sub-measurement and the swap to its n precharge: top_p - top_n left by the top-plate reset when the n precharge is released four cycles later, and the largest device voltage of the reset stage |
 | `comparator_history` | the comparator on the array's floating top plates, precharged through a kit switch and released: trip point of the first decision after 344 ns of reset and after a high and a low decision, and every node's excursion beyond the rails |
 | `comparator_offset`, `comparator_noise`, `comparator_speed` | the comparator with the array's capacitance and the top-plate wiring on its inputs |
 | `dac_settling` | bit 9's 256-LSB step through the drivers, the array and the top-plate loads |
