@@ -452,6 +452,16 @@ The faults are aimed at cheaper rows.
    (25 minutes). It is now aimed at the own row sndr_tt, the same figure at tt alone,
    which read 37.8 dB with the fault (about 12 minutes).
 
+Two sampler runs passed the bench's 60-minute time-out in CI.
+   In the clean-clone CI run at commit 54abdb0 on eight cores every run took about 1.5
+   times its time in the run at a99b8e6 (adc runs 17 to 23 minutes against 9 to 14). The
+   sampler's ss_cold run finished in 57 minutes (41 alone), and its tt and ff_hot runs
+   were stopped at 60, which failed sampler_sfdr and sampler_device_voltage with no value.
+   The bench's time-out is now 90 minutes. The whole run took 1 hour 32 minutes and 610
+   CPU-minutes against 1 hour 6 minutes and 405 CPU-minutes before. In the next run, at
+   48903bc, the three sampler runs took 57 to 61 minutes and the whole run 1 hour 35
+   minutes and 627 CPU-minutes.
+
 Faster settings that moved the figures were not taken.
    ngspice drops trtol to 1 wherever XSPICE devices are present. With xtrtol = 7 (and
    bypass and KLU) a nominal ss_cold run took 6.6 minutes of CPU, but its error codes
@@ -529,7 +539,8 @@ The sampler bench counts the array's own wiring as C_top.
    the real one at every corner.
 
 The model's gain differs from the transistors' by about 0.2 %.
-   model_agreement read 1 LSB, its limit, at ff_hot and in two ss_cold samples. In the
+   model_agreement read 1 LSB, its limit, at ff_hot and in two ss_cold samples of the
+   CI run at commit a99b8e6, and at ff_hot alone (nominal) in the run at 48903bc. In the
    ff_hot run the model's corrected values sat 0.5 LSB above the transistors' at -442 LSB,
    matched them at +-89 LSB and sat 1 LSB below at +265 and +442 LSB, so the difference
    grows with the input, a gain error and not a flipped decision. The model takes the

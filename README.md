@@ -30,13 +30,13 @@ once the error codes and the offset are stored. `doc/datasheet.md` is the datash
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` in a clean clone with an empty
-HOME, started on 2026-12-21 at commit a99b8e6, whose circuits, controller and limits are
+HOME, started on 2026-12-21 at commit 48903bc, whose circuits, controller and limits are
 those of this commit. Its verdicts were SIGNOFF PASS for `signoff/rufsar_cdac.toml` and
 SIGNOFF OPEN for `signoff/rufsar.toml`, whose only open item is sampler_startup. That row
 is not met, because the inner rails, started in the swapped state, stayed there for 6 us
 at ss_cold and ff_hot (design review, case 25), and its bench is not built yet, so the row
-stands in `signoff/pending`. Only SIGNOFF PASS is signed off. The whole of `.ci/run` took 1 hour 6 minutes on 8 cores and 405 CPU-minutes
-(run times below). The sampler, drivers and comparator are simulated from their SPICE
+stands in `signoff/pending`. Only SIGNOFF PASS is signed off. The whole of `.ci/run` took
+1 hour 35 minutes on 8 cores and 627 CPU-minutes (run times below). The sampler, drivers and comparator are simulated from their SPICE
 netlists with the top level's estimated wire loads, and every bench that instantiates the
 array simulates Magic's extraction of it. signoff calls such a run schematic, since not
 every block in it is drawn. Mismatch rows use the kit's fixed-seed samples. The model's
@@ -47,15 +47,15 @@ the logic rows from the flow's routed netlist.
 |---|---|---|---|---|---|
 | whole ADC on transistors at typical: corrected codes of six DC inputs from the best-fit line | max 1.5 LSB | 0.476 LSB | tt | extracted array | met |
 | whole ADC on transistors at every corner: corrected codes of six DC inputs from the best-fit line | max 1.5 LSB | 0.705 LSB (0.371 to 0.705) | ff_hot | extracted array | met |
-| error codes against the errors computed from the simulated netlist's capacitances | max 0.5 LSB | 0.323 LSB (0.035 to 0.323) | ss_cold sample 3 | extracted array | met |
-| corrected codes of six DC inputs from the best-fit line, after the same run's calibration | max 1.5 LSB | 0.829 LSB (0 to 0.829, where six codes lie on an exact line) | ss_cold sample 1 | extracted array | met |
-| ADC offset before calibration (reported) | reported | -0.75 LSB (-2.25 to 0.75) | tt sample 1 | extracted array | reported (stretch) |
+| error codes against the errors computed from the simulated netlist's capacitances | max 0.5 LSB | 0.169 LSB (0.028 to 0.169) | ff_hot sample 3 | extracted array | met |
+| corrected codes of six DC inputs from the best-fit line, after the same run's calibration | max 1.5 LSB | 0.971 LSB (0 to 0.971, where six codes lie on an exact line) | tt sample 3 | extracted array | met |
+| ADC offset before calibration (reported) | reported | -1.25 LSB (-1.25 to 1.25) | tt sample 1 | extracted array | reported (stretch) |
 | ADC offset after calibration (reported) | reported | 0 LSB | tt sample 1 | extracted array | reported (stretch) |
 | analog supply plus reference current, converting at 1 MS/s | max 80 uA | 12.1 uA | tt | extracted array | met |
 | comparator input offset sigma before calibration | max 2.5 mV | 1.91 mV | tt, sigma of 30 samples | schematic | met |
 | input-referred noise at 85 C, estimated from .noise at mid-integration | max 0.6 mV rms | 0.133 mV rms (0.13 to 0.133) | tt temp=85 | schematic | met |
 | input-referred noise at 85 C, stretch | max 0.4 mV rms | 0.133 mV rms (0.13 to 0.133) | tt temp=85 | schematic | met (stretch) |
-| full-scale tone near Nyquist, 128 coherent samples | min 66 dB | 83 dB (83 to 83.3) | tt | extracted array | met |
+| full-scale tone near Nyquist, 128 coherent samples | min 66 dB | 83.0 dB (83.01 to 83.28) | tt | extracted array | met |
 | calibrated SNDR, -1 dBFS near Nyquist, worst of 20 mismatch seeds at the kit's MIM matching (model) | min 56 dB | 58.8 dB (58.8 to 59.2) | tt, seed 8 | model | met |
 | calibrated SNDR with a 3% unit-capacitor sigma, worst of 20 seeds (model) | min 56 dB | 58.4 dB (58.4 to 58.9) | tt | model | met (stretch) |
 | model against transistors on the corrected codes of the same inputs | max 1 LSB | 1 LSB (0.5 to 1) | ff_hot | model and extracted array | met, at its limit |
@@ -65,7 +65,7 @@ the logic rows from the flow's routed netlist.
 | worst setup slack at the slow and fast corners with a 5% derate | min 0 ns | 1.605 ns | slow | routed netlist | met |
 | worst hold slack at the slow and fast corners with a 5% derate | min 0 ns | 0.135 ns | fast | routed netlist | met |
 | logic power at 1 MS/s from the flow (reported) | reported | 199 uW | typical | routed netlist | reported (stretch) |
-| error codes of the skewed test array against its capacitances | max 0.5 LSB | 0.226 LSB | tt | skewed test array (schematic) | met |
+| error codes of the skewed test array against its capacitances | max 0.5 LSB | 0.204 LSB | tt | skewed test array (schematic) | met |
 | corrected codes of six DC inputs on the skewed test array | max 1.5 LSB | 0.371 LSB | tt | skewed test array (schematic) | met |
 | uncorrected codes of six DC inputs on the skewed test array (reported) | reported | 2.97 LSB | tt | skewed test array (schematic) | reported (stretch) |
 | bit 9's error code at K = 16 against the netlist's capacitances, inputs at the rails and reversed between p and n | max 0.5 LSB | 0.0317 LSB | ff_hot | extracted array | met |
@@ -73,8 +73,10 @@ the logic rows from the flow's routed netlist.
 | strobe to a held decision at 0.6 mV differential input | max 10 ns | 7.01 ns (2.52 to 7.01) | ss_cold | extracted array | met |
 | largest shift of the trip point on floating top plates between the first decision after 344 ns of reset, a decision after a high one and a decision after a low one | max 0.2 mV | 0.0374 mV (0 to 0.0374) | ff_hot sample 1 | extracted array | met |
 | largest excursion of any comparator node below vss or above vdd | max 0.3 V | 0.165 V (0.146 to 0.165) | ff_hot | extracted array | met |
-| largest Vgs, Vgd or Vds of any sampler device over the run, as a share of vdd | max 1 | 0.987 (0.969 to 0.987) | ss_cold | extracted array | met |
+| largest Vgs, Vgd or Vds of any sampler device over the run, as a share of vdd | max 1 | 0.987 (0.97 to 0.987) | ss_cold | extracted array | met |
 | calibrated SNDR at the typical corner, worst of 20 seeds (model, own row) | min 56 dB | 58.8 dB | tt, seed 8 | model | met |
+| top_p - top_n left by the top-plate reset when the controller releases bit 9's n precharge, four cycles after the swap from the p side, 20 mismatch samples | max 0.5 mV | 0.0044 mV (0.00005 to 0.0044) | ss_cold sample 9 | extracted array | met |
+| largest Vgs, Vgd or Vds of the top-plate reset's devices over that swap, as a share of vdd | max 1 | 0.981 (0.959 to 0.981) | tt | extracted array | met |
 | start-up of the sampler's inner rails | max 5 us | not met: started with vdd_low at 0 V and vss_high at vdd, the rails stayed there for 6 us; its bench is not built yet | ss_cold and ff_hot | schematic | pending |
 
 The model bench also prints, beside the sndr row, the worst seed's SNDR at K = 1 (56.7 dB
@@ -84,19 +86,18 @@ capacitances (0.908, 0.928 and 0.942). At the kit's matching the MSB errors are 
 that the calibrated SNDR sits 0.2 to 1 dB below the uncorrected one, the cost of the
 fractional corrections' quantization. The flow's controller is 2,925 cells on 20,516 um2.
 The model and the transistors differ by a small gain, which reaches 1 LSB at the ends of
-the range at ff_hot and in three ss_cold samples (design notes).
+the range in the nominal ff_hot run (design notes). Every mismatch sample agrees within
+0.5 LSB.
 
-Against the run before this controller (commit 0db98d3), the worst figure and the range of
-every adc row are unchanged except dc_linearity's. Compared line by line, the nominal ff_hot
-run gave the same codes, error codes and offset, and the nominal ss_cold run the same error
-codes, offset and DC codes, while its shorted conversion, whose first decision sees exactly
-0 V on a symmetric circuit, read one half-LSB step higher. At ss_cold sample 1 a decision of bit 7's
-sub-measurements and the last decision of two DC conversions came out the other way (E_7
--5/32 against -1/32 LSB, raw codes 482 and 1203 against 481 and 1202), which moved that
-sample's linearity to 0.83 LSB (0.39 to 0.47 LSB over the three ss_cold samples before), and in sample 2 the shorted and the offset
-conversion both read 0.5 LSB lower. The model's seeds draw their noise on other decisions
-now that the offset conversions come last, so each seed's SNDR moved by a few tenths of a
-dB. The design notes hold both.
+Against the run at commit a99b8e6, before the top-plate reset's last stage swung the full
+rails, every row figure of the nominal runs is unchanged but skew_error_codes, which moved
+from 0.226 to 0.204 LSB. The rows on mismatch samples moved because each adc sample is now
+a different draw: error_codes from 0.323 to 0.169 LSB, dc_linearity from 0.829 LSB (ss_cold
+sample 1) to 0.971 LSB (tt sample 3, whose uncorrected codes lie 0.30 LSB off their line),
+and the offset before calibration from -2.25 to 0.75 LSB to -1.25 to 1.25 LSB. That fits
+the kit's mismatch being drawn in the netlist's order, where the sampler's two new devices
+come before the array, the drivers and the comparator. Benches without the sampler
+(comparator_offset, comparator_history) gave the same figures as before.
 
 The array's own configuration (`signoff/rufsar_cdac.toml`) passed Magic's and KLayout's DRC
 with no error, LVS, and the extraction, and its rows on the extracted array, nominal at
@@ -128,32 +129,33 @@ Wall time of each run in that CI run, from its deck to its last file, with up to
 runs sharing the eight cores and the array's configuration beside them. Each ngspice run
 has one thread, so its CPU time is about its wall time. The model bench runs two model
 processes at once and the flow two cores. The per-run CPU time was not recorded on its
-own. The whole of `.ci/run` used 405 CPU-minutes (user plus system, from `/usr/bin/time`).
+own. The whole of `.ci/run` used 627 CPU-minutes (user plus system, from `/usr/bin/time`).
 
 | Bench | Runs | Shortest | Longest | All runs |
 |---|---|---|---|---|
-| `adc` | 12 | 9 min 13 s (ff_hot) | 14 min 10 s (ss_cold sample 3) | 134 min 32 s |
-| `adc_skew` | 1 | 16 min 41 s (tt) | | 16 min 41 s |
-| `adc_residue` | 1 | 17 min 49 s (ff_hot) | | 17 min 49 s |
-| `sampler` | 3 | 41 min 8 s (ss_cold) | 46 min 6 s (tt) | 133 min 0 s |
-| `model` | 3 | 7 min 33 s (tt) | 9 min 57 s (ss_cold) | 27 min 12 s |
-| `flow` | 1 | 25 min 13 s | | 25 min 13 s |
-| `controller` | 1 | 19 s | | 19 s |
-| `dac_settling` | 3 | 1 min 39 s (ss_cold) | 2 min 16 s (tt) | 5 min 49 s |
-| `comparator_history` | 18 | 1 min 19 s (tt sample 2) | 2 min 35 s (ff_hot sample 4) | 35 min 55 s |
-| `comparator_offset` | 30 | 9 s | 14 s | 5 min 55 s |
-| `comparator_speed` | 3 | 6 s | 10 s | 24 s |
-| `comparator_noise` | 3 | 2 s | 3 s | 7 s |
-| faults (recursion, comparator, boost capacitors) | 5 | 8 s | 7 min 42 s (model at tt) | 8 min 24 s |
+| `adc` | 12 | 19 min 40 s (ff_hot) | 25 min 15 s (ss_cold) | 260 min 45 s |
+| `adc_skew` | 1 | 20 min 39 s (tt) | | 20 min 39 s |
+| `adc_residue` | 1 | 22 min 28 s (ff_hot) | | 22 min 28 s |
+| `sampler` | 3 | 56 min 57 s (ss_cold) | 60 min 38 s (ff_hot) | 177 min 42 s |
+| `model` | 3 | 11 min 46 s (ss_cold) | 12 min 10 s (ff_hot) | 36 min 3 s |
+| `flow` | 1 | 28 min 57 s (tt) | | 28 min 57 s |
+| `controller` | 1 | 20 s (tt) | | 20 s |
+| `dac_settling` | 3 | 2 min 26 s (ss_cold) | 2 min 37 s (ff_hot) | 7 min 38 s |
+| `comparator_history` | 18 | 1 min 34 s (tt sample 2) | 2 min 11 s (ss_cold) | 32 min 27 s |
+| `comparator_offset` | 30 | 10 s (tt sample 4) | 21 s (tt sample 2) | 7 min 58 s |
+| `comparator_speed` | 3 | 9 s (ff_hot) | 13 s (ss_cold) | 34 s |
+| `comparator_noise` | 3 | 2 s (tt temp=85) | 3 s (ss_cold temp=85) | 9 s |
+| `top_reset` | 23 | 37 s (ff_hot) | 54 s (ss_cold sample 18) | 17 min 28 s |
+| faults (recursion, comparator, boost capacitors) | 5 | 8 s | 8 min 8 s (model at tt) | 8 min 54 s |
 
-The runs add up to 411 minutes. The flow's detailed router needed seven passes over
-stubborn tiles to clear nine met1 shorts and spacing faults (25 minutes, against 12 in the
-run before at commit c8de3ab, whose whole `.ci/run` took 51 minutes and 329 CPU-minutes),
-and part of this run shared the machine with two flow runs of other settings. The CPU
-budget of about 170 CPU-minutes, CI's aim of 45 minutes on 8 cores and the two-core run
-under 100 minutes are not met, and the two-core run was not made: at about 330 to 400
-CPU-minutes it can't finish in 100 minutes on two cores. Every time point of a transistor
-run evaluates the drivers' 880 transistors, which set about 90 % of its cost (design notes).
+The runs add up to 622 minutes. Every run took about 1.5 times as long as in the run at
+commit a99b8e6 (whole `.ci/run` 1 hour 6 minutes and 405 CPU-minutes), the adc runs 20 to
+25 minutes against 9 to 14, with up to eight runs sharing the eight cores as before. The sampler
+runs, whose time-out is now 90 minutes, set the length of the run. The CPU budget of
+about 170 CPU-minutes, CI's aim of 45 minutes on 8 cores and the two-core run under 100
+minutes are not met, and the two-core run was not made: at about 627 CPU-minutes it can't
+finish in 100 minutes on two cores. Every time point of a transistor run evaluates the
+drivers' 880 transistors, which set about 90 % of its cost (design notes).
 
 ## Benches
 

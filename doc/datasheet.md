@@ -54,7 +54,10 @@ sky130_fd_sc_hd.
 | dec, decb | output | held decision, high when top_p is above top_n |
 
 The control inputs are driven by `rufsar_ctrl` and swing from vss to vdd. hi and lo of one
-capacitor must never be high together.
+capacitor must never be high together. The top-plate switches pull a plate back to vcm
+from either side. After the largest kick of the error-code phase (about 0.5 V, at bit 9's
+swap from the p to the n side) the controller's four cycles with top_vcm high leave the
+two plates within 5 uV of each other at ss_cold over 20 mismatch samples.
 
 ## rufsar_ctrl
 
@@ -134,7 +137,7 @@ differential steps, since W_p,8 = 127.75 LSB against W_n,8 = 128 LSB makes bit 8
 
 ## Results
 
-The figures below are from the clean-clone CI run of 2026-12-21 at commit a99b8e6, whose
+The figures below are from the clean-clone CI run of 2026-12-21 at commit 48903bc, whose
 `signoff run` ended SIGNOFF OPEN with only the sampler's start-up row open. That row is
 not met, because the inner rails, started in the swapped state, stayed there for 6 us at
 ss_cold and ff_hot, and its bench is not built yet. "Transistors" means every analog block on transistors
@@ -149,16 +152,17 @@ same netlist at each corner, and "flow" the routed controller. The corners are t
 | SNDR at K = 1, worst of 20 seeds | | 56.7 dB | ff_hot | model |
 | SNDR of the uncorrected codes (code_raw), worst of 20 seeds | | 59.4 dB | ff_hot | model |
 | Six DC inputs from the best-fit line, corrected, every corner | max 1.5 LSB | 0.70 LSB | ff_hot | transistors |
-| Same with the kit's mismatch, three samples a corner | max 1.5 LSB | 0.83 LSB | ss_cold sample 1 | transistors |
-| Error codes against the netlist's capacitances | max 0.5 LSB | 0.32 LSB | ss_cold sample 3 | transistors |
+| Same with the kit's mismatch, three samples a corner | max 1.5 LSB | 0.97 LSB | tt sample 3 | transistors |
+| Error codes against the netlist's capacitances | max 0.5 LSB | 0.17 LSB | ff_hot sample 3 | transistors |
 | Bit 9's error code at K = 16, inputs at the rails | max 0.5 LSB | 0.03 LSB | ff_hot | transistors |
-| Offset before calibration | | -2.25 to 0.75 LSB | | transistors |
+| Offset before calibration | | -1.25 to 1.25 LSB | | transistors |
 | Offset after calibration | | 0 LSB | | transistors |
 | Model against transistors, corrected values | max 1 LSB | 1 LSB | ff_hot | model and transistors |
 | Comparator offset sigma | max 2.5 mV | 1.91 mV | tt, 30 samples | transistors |
 | Comparator input noise at 85 C, `.noise` estimate | max 0.6 mV rms | 0.133 mV rms | tt | transistors |
 | Sampler SFDR, full-scale tone near Nyquist | min 66 dB | 83.0 dB | tt | transistors |
 | Bit 9's DAC step settled to 0.1 LSB | max 25 ns | 18.1 ns | ss_cold | transistors |
+| Top plates left by the reset after bit 9's swap from the p to the n side, 20 samples | max 0.5 mV | 4.4 uV | ss_cold sample 9 | transistors |
 | Comparator decision at 0.6 mV | max 10 ns | 7.0 ns | ss_cold | transistors |
 | Analog supply plus reference current at 1 MS/s | max 80 uA | 12.1 uA (vdd 10.57, vref 1.49, vcm 0.02) | tt | transistors |
 | Controller power at 1 MS/s | max 200 uW (budget) | 199 uW | typical | flow |
